@@ -1,0 +1,119 @@
+* KIRS comparator immunity to the switching aggressor
+.include substrate.sp
+.include ../spice/kirs_comparator.sp
+
+.param tbit=16.6667n tedge=2n vcm=0.65
+.param first=0 second=0 aggressor=0 alternating=0
+
+* supplies, substrate and aggressor
+vsa supply_a 0 {vdd}
+vsd supply_d 0 {vddd}
+xnet supply_a supply_d agg_clk vdda vssa vddd vssd vsub kirs_substrate
+
+* bench clock
+vclk clk_source 0 pulse(0 {vdd} {tedge-50p} 100p 100p {tbit/2-100p} {tbit})
+rclk clk_source bclk 50
+xclock clk_comp bclk vdda vssa sg13g2_buf_4
+
+* The aggressor gets its own copy of the bench clock so that it can be held low while the still trip point is found.
+vagg agg_source 0 pulse(0 {vdd*aggressor} {tedge-50p} 100p 100p {tbit/2-100p} {tbit})
+ragg agg_source agg_clk 50
+
+* differential input: a level per decision for the searches, plus a square wave of 3 mV that changes sign every decision
+vinp source_p alternate_p pwl(0 {vcm+first/2} {tedge+3n} {vcm+first/2} {tedge+3.1n} {vcm+second/2})
+vinn source_n alternate_n pwl(0 {vcm-first/2} {tedge+3n} {vcm-first/2} {tedge+3.1n} {vcm-second/2})
+valt_p alternate_p 0 pulse({-1.5m*alternating} {1.5m*alternating} {tedge+3n} 100p 100p {tbit-100p} {2*tbit})
+valt_n alternate_n 0 pulse({1.5m*alternating} {-1.5m*alternating} {tedge+3n} 100p 100p {tbit-100p} {2*tbit})
+rsource_p source_p inp 1k
+rsource_n source_n inn 1k
+xhold_p inp vssa cap_cmim w=38.2u l=38.2u
+xhold_n inn vssa cap_cmim w=38.2u l=38.2u
+
+* device under test
+xbias vssa nbias vdda vssa vsub kirs_bias
+xdut inp inn clk_comp nbias vssa comp compb vdda vssa vsub kirs_comparator
+xload comp_buffered comp vdda vssa sg13g2_buf_1
+xloadb compb_buffered compb vdda vssa sg13g2_buf_1
+
+.control
+save v(comp) v(compb) v(vsub) v(supply_a)
+
+* trip point with the aggressor still, bisection to 80 uV
+set low = -40e-3
+set high = 40e-3
+repeat 10
+  let middle = ($low + $high) / 2
+  alterparam first = $&middle
+  alterparam second = $&middle
+  reset
+  tran 10p 25n 0 20p
+  let half = v(supply_a)[0] / 2
+  let decision = v(comp)[length(v(comp)) - 1]
+  if decision gt half
+    set high = "$&middle"
+  else
+    set low = "$&middle"
+  end
+  destroy all
+end
+let trip = ($low + $high) / 2
+set trip_still = "$&trip"
+
+* trip point with the aggressor running, a short bisection within 2 mV of the still one
+let low = $trip_still - 2m
+let high = $trip_still + 2m
+set low = "$&low"
+set high = "$&high"
+alterparam aggressor = 1
+repeat 6
+  let middle = ($low + $high) / 2
+  alterparam first = $&middle
+  alterparam second = $&middle
+  reset
+  tran 10p 25n 0 20p
+  let half = v(supply_a)[0] / 2
+  let decision = v(comp)[length(v(comp)) - 1]
+  if decision gt half
+    set high = "$&middle"
+  else
+    set low = "$&middle"
+  end
+  destroy all
+end
+let trip = ($low + $high) / 2
+set trip_running = "$&trip"
+
+* 100 decisions at 3 mV about the still trip point, negative first, aggressor running
+alterparam first = $trip_still
+alterparam second = $trip_still
+alterparam alternating = 1
+reset
+tran 20p 1660.5n 0 100p
+meas tran vsub_pp pp v(vsub) from=1n to=1660n
+let half = v(supply_a)[0] / 2
+let both = (v(comp) gt half) and (v(compb) gt half) and (time gt 5n)
+let points = length(both)
+let starts = (both[1, points - 1] - both[0, points - 2]) gt 0.5
+let sr_glitches = mean(starts) * length(starts)
+set sr_glitches = "$&sr_glitches"
+set vsub_pp = "$&vsub_pp"
+set half = "$&half"
+
+* read each decision 8 ns after its clock edge
+linearize v(comp)
+let decision_errors = 0
+let k = 0
+repeat 100
+  let index = floor((2n + k * 16.6667n + 8n) / 20p)
+  let positive = v(comp)[index] gt $half
+  let expected = k - 2 * floor(k / 2)
+  let decision_errors = decision_errors + abs(positive - expected)
+  let k = k + 1
+end
+let trip_shift_mv = 1e3 * ($trip_running - $trip_still)
+let sr_glitches = $sr_glitches
+let vsub_bounce_mv = 1e3 * $vsub_pp
+print decision_errors trip_shift_mv vsub_bounce_mv sr_glitches
+.endc
+
+.end

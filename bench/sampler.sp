@@ -1,0 +1,129 @@
+KIRS sampler testbench: switches, arrays and a near-Nyquist tone
+.include substrate.sp
+
+* conversion timing, 12 bit-clock cycles of 16.667 ns at 5 MS/s
+.param tbit={200n/12}
+.param tconv=200n
+.param tstart={1n + 3*tbit}
+.param fin={5meg*15/32}
+.param amp=0.3565
+.param vcm=0.65
+
+* supplies, substrate and aggressor
+vsa supply_a 0 {vdd}
+vsd supply_d 0 {vddd}
+xnet supply_a supply_d clk vdda vssa vddd vssd vsub kirs_substrate
+
+* bit clock, also the aggressor clock
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {tbit/2 - 100p} {tbit})
+rclk clk_src clk 50
+
+* Sample runs once from 1 ns with the input at -0.713 V, so the first
+* conversion starts from a full-scale step. The two sources add.
+vsample_pre sample_pre 0 pulse(0 {vdd} 1n 100p 100p {1.5*tbit - 100p} 1)
+vsample sample_src sample_pre pulse(0 {vdd} {tstart} 100p 100p {1.5*tbit - 100p} {tconv})
+rsample sample_src sample_in 50
+xbuf_sample sample sample_in vdda vssa sg13g2_buf_1
+
+* reference
+vref vref_src 0 {vref}
+rref vref_src vref 5
+
+* Input: -0.713 V until the first tracking phase, +0.713 V through the
+* first conversion, then the tone (15 cycles in 32 conversions)
+vstep_p step_p 0 pwl(0 {-amp} {tstart} {-amp} {tstart + 100p} {amp} {tstart + tconv} {amp} {tstart + tconv + 100p} 0)
+vtone_p inp_src step_p sin({vcm} {amp} {fin} {tstart + tconv} 0 0)
+rsrc_p inp_src vinp 100
+vstep_n step_n 0 pwl(0 {amp} {tstart} {amp} {tstart + 100p} {-amp} {tstart + tconv} {-amp} {tstart + tconv + 100p} 0)
+vtone_n inn_src step_n sin({vcm} {amp} {fin} {tstart + tconv} 0 180)
+rsrc_n inn_src vinn 100
+
+* switches
+xsw_p vinp top_p sample vdda vssa vsub kirs_tgate
+xsw_n vinn top_n sample vdda vssa vsub kirs_tgate
+
+* array controls held in the sampling state, through interface buffers
+xbuf_pa9 pa9 vssa vdda vssa sg13g2_buf_1
+xbuf_pa8 pa8 vssa vdda vssa sg13g2_buf_1
+xbuf_pa7 pa7 vssa vdda vssa sg13g2_buf_1
+xbuf_pa6 pa6 vssa vdda vssa sg13g2_buf_1
+xbuf_pa5 pa5 vssa vdda vssa sg13g2_buf_1
+xbuf_pa4 pa4 vssa vdda vssa sg13g2_buf_1
+xbuf_pa3 pa3 vssa vdda vssa sg13g2_buf_1
+xbuf_pa2 pa2 vssa vdda vssa sg13g2_buf_1
+xbuf_pa1 pa1 vssa vdda vssa sg13g2_buf_1
+xbuf_pb9 pb9 vdda vdda vssa sg13g2_buf_1
+xbuf_pb8 pb8 vdda vdda vssa sg13g2_buf_1
+xbuf_pb7 pb7 vdda vdda vssa sg13g2_buf_1
+xbuf_pb6 pb6 vdda vdda vssa sg13g2_buf_1
+xbuf_pb5 pb5 vdda vdda vssa sg13g2_buf_1
+xbuf_pb4 pb4 vdda vdda vssa sg13g2_buf_1
+xbuf_pb3 pb3 vdda vdda vssa sg13g2_buf_1
+xbuf_pb2 pb2 vdda vdda vssa sg13g2_buf_1
+xbuf_pb1 pb1 vdda vdda vssa sg13g2_buf_1
+xbuf_na9 na9 vssa vdda vssa sg13g2_buf_1
+xbuf_na8 na8 vssa vdda vssa sg13g2_buf_1
+xbuf_na7 na7 vssa vdda vssa sg13g2_buf_1
+xbuf_na6 na6 vssa vdda vssa sg13g2_buf_1
+xbuf_na5 na5 vssa vdda vssa sg13g2_buf_1
+xbuf_na4 na4 vssa vdda vssa sg13g2_buf_1
+xbuf_na3 na3 vssa vdda vssa sg13g2_buf_1
+xbuf_na2 na2 vssa vdda vssa sg13g2_buf_1
+xbuf_na1 na1 vssa vdda vssa sg13g2_buf_1
+xbuf_nb9 nb9 vdda vdda vssa sg13g2_buf_1
+xbuf_nb8 nb8 vdda vdda vssa sg13g2_buf_1
+xbuf_nb7 nb7 vdda vdda vssa sg13g2_buf_1
+xbuf_nb6 nb6 vdda vdda vssa sg13g2_buf_1
+xbuf_nb5 nb5 vdda vdda vssa sg13g2_buf_1
+xbuf_nb4 nb4 vdda vdda vssa sg13g2_buf_1
+xbuf_nb3 nb3 vdda vdda vssa sg13g2_buf_1
+xbuf_nb2 nb2 vdda vdda vssa sg13g2_buf_1
+xbuf_nb1 nb1 vdda vdda vssa sg13g2_buf_1
+
+* arrays
+xdac_p top_p pa9 pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1 pb9 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1 vref vdda vssa vsub kirs_cdac
+xdac_n top_n na9 na8 na7 na6 na5 na4 na3 na2 na1 nb9 nb8 nb7 nb6 nb5 nb4 nb3 nb2 nb1 vref vdda vssa vsub kirs_cdac
+
+* comparator input stage on both top plates, with its bias
+xbias pd nbias vdda vssa vsub kirs_bias
+xpre top_p top_n pre_outp pre_outn nbias pd vdda vssa vsub kirs_preamp
+vpd pd 0 0
+
+* The top plates float at the operating point while the switches are open,
+* and ngspice finds none without a start value.
+.ic v(top_p)={vcm} v(top_n)={vcm}
+
+.control
+save v(top_p) v(top_n) v(inp_src) v(inn_src) v(vsub)
+tran 1n 6640n
+let top_diff = v(top_p) - v(top_n)
+let source_diff = v(inp_src) - v(inn_src)
+
+* held samples: just before the first and the last comparator clock
+* edge of each conversion, with the input still moving. The times repeat
+* tstart, tconv and tbit, which .control cannot read.
+echo "held_plan 32 15"
+let conversion = 0
+while conversion < 33
+  let tfirst = 51n + conversion * 200n + 2 * 200n / 12 - 100p
+  let tlast = 51n + conversion * 200n + 11 * 200n / 12 - 100p
+  let read_first = 1e3
+  let read_last = 1e3
+  meas tran read_first find top_diff at=$&tfirst
+  meas tran read_last find top_diff at=$&tlast
+  echo "held_sample $&conversion $&read_first $&read_last"
+  let conversion = conversion + 1
+end
+
+* settling after the full-scale step, at the end of the first tracking phase
+meas tran track_held find top_diff at=75.9n
+meas tran track_source find source_diff at=75.9n
+let track_error = track_held - track_source
+echo "track_end $&track_held $&track_source $&track_error"
+
+meas tran vsub_pp pp v(vsub) from=10n to=6640n
+let vsub_bounce_mv = vsub_pp * 1000
+print vsub_bounce_mv
+.endc
+
+.end

@@ -1,0 +1,39 @@
+* KIRS sampling switch, bootstrapped CMOS transmission gate
+
+.subckt kirs_tgate a b ctl vdd vss vsub
+
+* control buffer
+xmn1 ctl_n ctl vss vsub sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ light load on sample buffer
+xmp1 ctl_n ctl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ light load on sample buffer
+xmn2 on ctl_n vss vsub sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ taper x2
+xmp2 on ctl_n vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ taper x2
+xmn3 off on vss vsub sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives switch PMOS gate
+xmp3 off on vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives switch PMOS gate
+
+* switch pair, shared drains on the top plate
+xmn b gate a vsub sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u $ 115 ohm at slow_cold
+xmp b off a vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ helps above mid-scale
+
+* bootstrap capacitor, charged to vdd while the switch is off
+xcb boot_top boot_bot cap_cmim w=14u l=14u $ 300 fF, 8x gate load
+xmcharge boot_top gate vdd boot_top sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 175 ns to recharge
+xmreset boot_bot off vss vsub sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ speed
+
+* The PMOS wells on boot_top ride vdd above the input, so their junctions
+* never forward-bias while the gate is boosted.
+
+* boost path
+xmfollow boot_bot gate a vsub sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ lifts boot_bot to the input
+xmboost gate pass_gate boot_top boot_top sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate rise under 1 ns
+xmstart pass_gate on boot_bot vsub sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ start-up kick
+xmtrack pass_gate gate boot_bot vsub sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ keeps boost PMOS at vdd
+xmhold pass_gate on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static
+
+* gate discharge, cascoded against the boosted level
+xmcasc gate vdd casc vsub sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fast turn-off
+xmoff casc off vss vsub sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fast turn-off
+
+* wiring
+xw_gate gate vss cparasitic c=5f
+
+.ends kirs_tgate
