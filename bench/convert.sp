@@ -56,10 +56,10 @@ xadc vinp vinn vref vdda vssa vsub clk pd sample_l comp_en_l
 + ctl_nb9_l ctl_nb8_l ctl_nb7_l ctl_nb6_l ctl_nb5_l ctl_nb4_l ctl_nb3_l ctl_nb2_l ctl_nb1_l comp kirs_adc
 
 * Start from a power-up: the operating point of the sleeping array has floating top plates.
-.tran 100p {ts1+15*tconv} uic
+.tran 100p {ts1+15*tconv+20n} uic
 
 .control
-save v(vdiff) v(vsub) v(supply_a) i(vsa) v(sample_l) v(valid_l) v(ready_l)
+save v(vdiff) v(vsub) v(supply_a) i(vsa) v(pd) v(sample_l) v(valid_l) v(ready_l)
 + v(data9_l) v(data8_l) v(data7_l) v(data6_l) v(data5_l) v(data4_l) v(data3_l) v(data2_l) v(data1_l) v(data0_l)
 run
 

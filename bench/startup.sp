@@ -69,8 +69,9 @@ set bias_current = "$&final"
 destroy all
 
 * case two, supply ramp over 10 us with pd low, timed from the end of the ramp
+set ramp_end = 10u
 alterparam supply_start = 0
-alterparam ramp_end = 10u
+alterparam ramp_end = $ramp_end
 alterparam pd_start = 0
 reset
 tran $&tstep 13u 0 1n
@@ -84,13 +85,13 @@ let charge = integ(i(vsense_bias))
 let mean_current = (charge[window,count-1] - charge[0,count-1-window]) / (time[window] - time[0])
 let end_time = time[window,count-1]
 let final = mean(mean_current[count-1-window*12,count-1-window])
-let outside = (abs(mean_current - final) gt 0.01 * final) * (end_time gt 10u)
+let outside = (abs(mean_current - final) gt 0.01 * final) * (end_time gt $ramp_end)
 let last = maximum(outside * vector(length(outside)))
-let settle_ramp = end_time[last] - 10u
+let settle_ramp = end_time[last] - $ramp_end
 if settle_ramp lt 0
   let settle_ramp = 0
 end
-let ramp_index = maximum((end_time lt 10u) * vector(length(end_time))) + 1
+let ramp_index = maximum((end_time lt $ramp_end) * vector(length(end_time))) + 1
 let ramp_ratio = mean_current[ramp_index] / final
 
 * figures

@@ -1,11 +1,11 @@
 `timescale 1ns/1ps
 `default_nettype none
 
-// Conversion control of the KIRS SAR converter. Each conversion takes 12 bit-clock cycles: the
-// inputs are tracked for cycles 0 and 1, then comp is read on the falling edges of cycles 2 to 11
-// and each decision moves one DAC bit, MSB first. State changes on falling edges, so the DAC has
-// the low phase to settle and clk AND comp_en stays glitch-free. Power-down clears everything at
-// once, and after its release (or reset) conversions wait HOLD_CYCLES cycles for the bias.
+// Conversion control of the KIRS SAR converter, 12 bit-clock cycles a conversion. We track the
+// inputs in cycles 0 and 1, then read comp on the falling edges of cycles 2 to 11 and move one DAC
+// bit per decision, MSB first. State changes on falling edges, so the DAC settles in the low phase
+// and clk AND comp_en has no glitch. Power-down clears everything at once, and after its release
+// or a reset, conversions wait HOLD_CYCLES cycles for the bias to settle.
 module kirs_sar #(
   parameter int HOLD_CYCLES = 64
 ) (

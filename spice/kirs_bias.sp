@@ -27,9 +27,10 @@ xinv_n pd_b pd vss vsub sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.
 xoff_n nbias pd vss vsub sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ low leakage into nbias
 xoff_p pgate pd_b vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ low leakage from pgate
 
-* Start-up leg. The kick node is charged to vdd in power-down (or coupled up by xkick during a supply
-* ramp), pulls pgate down once pd falls, and is discharged by xsense as soon as nbias rises. Nothing
-* pulls kick up afterwards, so the leg carries no current while the core runs.
+* Start-up leg. The kick node is charged to vdd in power-down, pulls pgate down once pd falls, and is
+* discharged by xsense as soon as nbias rises. Nothing pulls kick up afterwards, so the leg carries no
+* current while the core runs. On a fast supply ramp xkick couples kick up instead, and on a slow one
+* the core starts by itself because leakage holds pgate low while vdd rises.
 xstart pgate kick arm vsub sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ strong kick
 xarm arm pd_b vss vsub sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ opens the leg in power-down
 xsense kick nbias vss vsub sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ on above VTN

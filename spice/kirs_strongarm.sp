@@ -5,8 +5,8 @@
 xtail common clk vss vsub sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ fast turn-on, low drop
 
 * input pair
-xinp inner_n inp common vsub sg13_lv_nmos w=3u l=0.2u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ 0.6 um2, offset over preamp gain
-xinn inner_p inn common vsub sg13_lv_nmos w=3u l=0.2u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ 0.6 um2, offset over preamp gain
+xinp inner_n inp common vsub sg13_lv_nmos w=3u l=0.2u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ gm/ID 8 mid-integration, 0.6 um2 for offset
+xinn inner_p inn common vsub sg13_lv_nmos w=3u l=0.2u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ gm/ID 8 mid-integration, 0.6 um2 for offset
 
 * cross-coupled inverters
 xlatch_nn outn outp inner_n vsub sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ regeneration gm

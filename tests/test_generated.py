@@ -1,0 +1,15 @@
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).parent.parent
+
+
+def test_cdac_netlist_matches_its_generator():
+    made = subprocess.run([sys.executable, str(ROOT / "spice" / "gen_cdac.py")], capture_output=True, text=True, check=True)
+    assert made.stdout == (ROOT / "spice" / "kirs_cdac.sp").read_text()
+
+
+def test_cdac_has_1024_units():
+    text = (ROOT / "spice" / "kirs_cdac.sp").read_text()
+    assert sum(" cap_cmim w=1.15u l=1.15u" in line for line in text.splitlines()) == 1024
