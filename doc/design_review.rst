@@ -34,7 +34,8 @@ First review
    * - DR3
      - At slow_cold the switch thresholds add up to more than the supply, so near mid-scale the switch has no overdrive.
      - serious
-     - Switch sized for 130 ohm or less over 0.25 to 1.05 V at every corner (see spice/kirs_tgate.sp).
+     - The NMOS gate is bootstrapped to about vdd above the input, beside a plain PMOS. Its on-resistance is 57 to
+       115 ohm over 0.25 to 1.05 V at the three corners (transient sweep with a test current, outside CI).
      - sampler ``settle_error_lsb`` at every corner
    * - DR4
      - Sampling distortion had no budget. A switch at 350 ohm in its weak zone gives about -55 dBc near Nyquist.
@@ -49,7 +50,9 @@ First review
    * - DR6
      - Both StrongARM outputs dip together before they separate, and a plain NAND latch flips on the dip.
      - serious
-     - SR latch inputs skewed low. The delay bench starts the latch in the opposite state and times the last crossing.
+     - SR latch inputs skewed low, to 0.34 to 0.39 of vdd. The delay bench starts the latch in the opposite state and
+       times the last crossing. The outputs are inverters from the opposite halves, so q and qb can't be high together
+       and the row can't fail by construction (see doc/design_notes.md).
      - delay and immunity ``sr_glitches`` (row sr_glitches)
    * - DR7
      - A wide code tolerance passed a converter with its three lowest bits dead.

@@ -1,16 +1,72 @@
 # Design notes
 
-Failures met while building KIRS, with their causes and fixes, so that nobody has to find them twice.
-Each entry names the bench and corner where it showed.
+These are the failures we met while building KIRS, each with its cause and fix, so that nobody has to find them
+twice. Every figure here comes from the schematic, with estimated wire loads, in `signoff sim` runs or in small
+sizing decks of the same models.
 
 ## Converter bench
 
-- **Operating point of the whole converter fails (convert, typical).** With sample low the top plates are joined to
-  nothing but capacitors and gates, and ngspice's transient fallback for the operating point stopped with "timestep
-  too small". `op` alone converged, `tran` did not. The bench now starts with `uic`, which is a power-up: supplies
-  step to their values at t = 0 and the reset phase and the 64-cycle hold give the circuit 1 us to settle before
-  anything is measured.
-- **Run time of the convert bench.** A 400 ns piece of the converter took 47 s at typical. Matrix load (device
-  evaluation of about 500 PSP transistors, most of them in kit cells of the aggressor and the interface buffers) is
-  90 % of it. Lumping the 2048 unit capacitors changed the time by less than 10 %, and KLU was slower than the
-  default solver, so neither is used.
+- **The whole converter's operating point fails (convert, typical).** While sample is low, the top plates connect
+  only to capacitors and gates. ngspice's transient fallback for the operating point then stopped with "timestep too
+  small". `op` alone converged, but `tran` did not. The bench now starts with `uic`, which acts as a power-up. The
+  supplies step to their values at t = 0, and the reset phase and the 64-cycle hold give the circuit 1 us to settle
+  before anything is measured.
+- **The convert bench runs far longer than its 8-minute budget.** A full run (5.5 us with the wake-up case) took 21
+  minutes at typical, and a 400 ns piece took 47 s. Device evaluation is 90 % of that time. Without the aggressor
+  the same piece ran in 10 s, because its 64 inverters and the fast substrate time constants (20 to 50 ps) double the
+  number of time points and add 160 PSP devices. Lumping the 2048 unit capacitors changed the time by less than 10 %.
+  KLU was slower than the default solver. reltol = 1e-3 halved the time but was not kept, because one LSB is 0.2 % of
+  the reference. The bench has `minutes = 60`.
+- **A failed measure keeps its old value.** The first full run read the last code after the end of the transient, and
+  the echo printed the code before it. The run now lasts 20 ns past the last valid strobe. signoff also voids any run
+  in which a failed measure is used again.
+
+## Logic in d_cosim
+
+- **A d_cosim output vector wider than 32 bits hangs ngspice 45.** Ports of up to 32 bits ran, and 33 bits hung. The
+  wrapper splits the 50 output bits over two ports, `dout_high[17:0]` and `dout_low[31:0]`, listed in that order.
+- **The input bridge must not pass an unknown.** Icarus would take 0 to x to 1 on the clock as two edges, so the
+  adc_bridge has equal low and high thresholds at vdd/2.
+
+## Bias
+
+- **The reference current follows process.** It is 5.06 uA at typical, 3.36 uA at slow_cold and 7.59 uA at
+  fast_hot, while gm times R of the reference device stays between 1.05 and 1.12. That is how a constant-gm bias
+  should behave (the rppd spread and the mobility set the current), and the preamplifier gain stays flat at 4.3 to
+  4.7 because its loads are rppd too.
+- **The start-up kick does not start the core on slow supply ramps.** Leakage drains the kick node, but the core then
+  starts by itself. On fast ramps the kick capacitor couples the node up instead. Ramps of 10 ns to 100 us all
+  started, at every corner, in runs without the aggressor.
+- **Timestep too small during the supply ramp (startup, slow_cold and fast_hot).** The run stopped at a clock edge
+  near the top of the ramp with the SR latch behind the StrongARM latch. The start-up bench loads the preamplifier
+  with the StrongARM latch and its wires only, which is the load that the bias sees.
+
+## Comparator
+
+- **The SR latch repeated its previous decision at 1 mV.** With the input NMOS at the top of each NAND stack, the load
+  on sn and rn depended on the latch state. The input NMOS now sits at the bottom of the stack, with its source on vss.
+- **A plain NAND pair counted every decision as a glitch.** q and qb crossed at 0.55 to 0.68 of vdd on every normal
+  flip. Resizing alone reached 0.5 of vdd at slow_cold, at 1.5 to 2 ns of delay. q and qb are now inverters driven from
+  the opposite halves, so the falling output always moves first. A consequence is that q and qb can no longer be high
+  together, so the row sr_glitches can't fail by construction. The dip of both StrongARM outputs is held off by the
+  input threshold of the NAND pair instead, at 0.36, 0.39 and 0.34 of vdd (typical, slow_cold, fast_hot) against a
+  dip to about 0.55 of vdd at 1 mV.
+- **Minimum-length SR inputs sat too close to the dip.** Their threshold was 0.45 of vdd at slow_cold. Inputs of
+  1.5u/0.3u with a 0.3u set PMOS bring it to 0.39 of vdd, for 0.95 to 1.12 ns of delay at slow_cold.
+- **The cap_cmim of the comparator benches was 25 % small.** A 33.2 um square is 1.66 pF at typical. The benches use
+  38.2 um squares, 2.195 pF.
+- **An ideal bias hid the gain spread.** With a fixed 5 uA the preamplifier gain fell to 3.9 at fast_hot and the tail
+  margin to 51 mV at slow_cold. With the constant-gm bias both have margin, so any change to kirs_bias must be
+  followed by the noise bench at every corner.
+- **A 1 kH choke on the noise replica stopped the transient.** It is set large only for the final noise analysis.
+
+## Sampler and DAC
+
+- **The sampler's operating point failed.** With the switches open at t = 0 the top plates float. The bench gives
+  `.ic` at the input common mode on both top plates.
+- **Control-mode `meas` does not accept v(a,b).** Differences are formed with `let` first.
+- **The first DAC drivers were slow.** The pull-up time constant was 0.60 to 0.65 ns at slow_cold, close to the
+  0.75 ns budget, because the driver PMOS has only 0.8 V of gate drive with its bulk on vdd. Drivers 1.5 times wider,
+  with widths rounded up, give 0.44 ns.
+- **The switch was over its top-plate budget.** A 2 fF wire estimate inside kirs_tgate duplicated the routing load that
+  kirs_cdac already carries, and the switch showed 15.8 fF at slow_cold. Without it the switch adds 13.9 fF.
