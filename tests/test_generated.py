@@ -13,3 +13,11 @@ def test_cdac_netlist_matches_its_generator():
 def test_cdac_has_1024_units():
     text = (ROOT / "spice" / "kirs_cdac.sp").read_text()
     assert sum(" cap_cmim w=1.15u l=1.15u" in line for line in text.splitlines()) == 1024
+
+
+def test_cases_match_their_generator():
+    sys.path.insert(0, str(ROOT / "tests" / "cases"))
+    import make_cases
+
+    for name, lines in make_cases.CASES.items():
+        assert (ROOT / "tests" / "cases" / name).read_text() == "\n".join(lines) + "\n", name

@@ -41,7 +41,7 @@ network. Measurements that ngspice's `meas` can't make are small Python scripts 
 
 ## Set-up
 
-The project needs ngspice 45, Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 kit under `PDK_ROOT`,
+The project needs ngspice 45, Icarus Verilog, Python 3 with pytest, the IHP SG13G2 kit under `PDK_ROOT`,
 and `signoff`, the sign-off command installed on the design machines. Only a run of `signoff run` whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in
 signoff/pending.
