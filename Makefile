@@ -1,7 +1,31 @@
-.PHONY: logic
+# KIRS build and checks
+
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+
+.PHONY: all logic cdac convert test signoff clean
+
+all: logic cdac
 
 logic: build/sar/kirs_sar_cosim.vvp
 
 build/sar/kirs_sar_cosim.vvp: rtl/kirs_sar.sv bench/kirs_sar_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+cdac: spice/kirs_cdac.sp
+
+spice/kirs_cdac.sp: spice/gen_cdac.py
+	python3 spice/gen_cdac.py > $@
+
+convert: all
+	$(SIGNOFF) sim signoff/kirs.toml convert --corner typical -j 2
+
+test:
+	python3 -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run signoff/kirs.toml -j $(JOBS)
+
+clean:
+	rm -rf build
