@@ -20,7 +20,56 @@ A conversion takes 12 cycles of the 60 MHz bit clock. The inputs are tracked for
 one top plate down and the other up by the same step, and the comparator input stays at the 0.65 V input common mode
 for the whole conversion. Full scale is 0.8 V differential, and one LSB is 1.5625 mV.
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (SPICE netlists of the blocks, no layout drawn or extracted yet), from one
+whole `signoff run signoff/kirs.toml` made by `.ci/run` on a clean clone on 2026-12-25 (signoff 1.6c, 1648 s for the
+spec check on 8 cores). The verdict of that run is SIGNOFF OPEN: every row with a bench is met, and the rows in
+signoff/pending, whose parts are not built yet, are not measured. Nothing here comes from the model or from an
+extracted layout.
+
+| Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| decision_delay | delay.delay_1mv_ns | at most 3 ns | 0.624 | 1.121 | 0.478 | met (schematic) |
+| decision_delay_stretch | delay.delay_1mv_ns | at most 1.5 ns (stretch) | 0.624 | 1.121 | 0.478 | met (schematic) |
+| offset_sigma | offset.offset_mv | sigma at most 5 mV | 3.67 (30 samples) | not run | not run | met (schematic) |
+| input_noise | noise.noise_mv_rms | at most 0.5 mV rms | 0.383 | 0.358 | 0.422 | met (schematic) |
+| immunity | immunity.decision_errors | at most 0 errors | 0 | 0 | 0 | met (schematic) |
+| function_typical | convert.wrong_codes | at most 0 codes | 0 | not run | not run | met (schematic) |
+| function_corners | convert.wrong_codes | at most 0 codes | 0 | 0 | 0 | met (schematic) |
+| first_conversion | convert.first_code_error_lsb | at most 1 LSB | 0 | 0 | 0 | met (schematic) |
+| active_current | convert.active_current_ua | at most 350 uA | 58.4 | (39.4) | (86.3) | met (schematic) |
+| powerdown_current | convert.powerdown_current_ua | at most 1.0 uA | (0.032) | (0.017) | 0.507 | met (schematic) |
+| bias_startup | startup.settle_ns | at most 1000 ns | 94.3 | 111.0 | 84.1 | met (schematic) |
+| sndr | model.sndr_db | at least 56 dB | | | | pending: the model is not built |
+| model_delay_agreement | model.delay_agreement_pct | at most 20 % | | | | pending: the model is not built |
+| model_dnl, model_error_rate, model_metastability_rate | model.* | stretch, no limit | | | | not measured: the model is not built |
+| logic_bench | logic.failures | at most 0 | | | | pending: not built |
+| logic_reset | logic_reset.unknown_outputs | at most 0 | | | | pending: not built |
+| logic_slack_slow, logic_slack_fast | flow.slack_*_ns | at least 0 ns | | | | pending: the flow is not built |
+| logic_route_violations | flow.route_violations | at most 0 | | | | pending: the flow is not built |
+
+Rows of the project's own configuration, for the findings of the design review (doc/design_review.rst):
+
+| Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|---|
+| gain_error (DR1) | convert.gain_error_pct | at most 5 % | 3.27 | 2.84 | 3.69 | met (schematic) |
+| sampler_thd (DR3) | sampler.thd_db | at most -65 dB | -75.4 | -76.9 | -73.9 | met (schematic) |
+| tail_margin (DR5) | noise.tail_margin_mv | at least 50 mV | 92.3 | 87.2 | 76.0 | met (schematic) |
+| sr_glitches (DR6) | delay.sr_glitches | at most 0 events | 0 | 0 | 0 | met (schematic), see below |
+| bias_ramp (DR7) | startup.ramp_current_ratio | at least 0.5 | 1.000 | 1.000 | 1.000 | met (schematic) |
+| immunity_mismatch (S2) | immunity.decision_errors | at most 0 errors, 5 seeds | 0 | 0 | 0 | met (schematic) |
+
+Figures in brackets are measured by the same runs at corners where the specification gives no limit. The power-down
+row is judged at fast_hot alone, as the specification gives it, and the active current at typical alone. Other
+figures of the same runs: the sampler's settling error is at most 0.0006 LSB and its distortion read just before the
+last comparator edge is -75.4, -76.9 and -73.2 dB; the preamplifier gain is 4.6, 4.3 and 4.7; the bias current is
+10.1, 6.7 and 15.2 uA (typical, slow_cold, fast_hot). The sr_glitches row can't fail by construction in this first
+cut, because q and qb are buffered by inverters from opposite halves of the latch; doc/design_review.rst says so.
+
+The convert bench took 22 to 23 minutes a corner in that run (all three corners in parallel with the other benches),
+with the logic in d_cosim, against the plan's budget of 8 minutes a corner; so the whole spec check took 27.5 minutes
+against the plan's 25. Making the convert bench faster is open work.
 
 ## Blocks
 
