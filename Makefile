@@ -16,7 +16,8 @@ build/sar/kirs_sar_cosim.vvp: rtl/kirs_sar.sv bench/kirs_sar_cosim.sv
 cdac: spice/kirs_cdac.sp
 
 spice/kirs_cdac.sp: spice/gen_cdac.py
-	python3 spice/gen_cdac.py > $@
+	python3 spice/gen_cdac.py > $@.tmp
+	mv $@.tmp $@
 
 convert: all
 	$(SIGNOFF) sim signoff/kirs.toml convert --corner typical -j 2
