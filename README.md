@@ -36,10 +36,10 @@ extracted layout.
 | input_noise | noise.noise_mv_rms | at most 0.5 mV rms | 0.383 | 0.358 | 0.422 | met (schematic) |
 | immunity | immunity.decision_errors | at most 0 errors | 0 | 0 | 0 | met (schematic) |
 | function_typical | convert.wrong_codes | at most 0 codes | 0 | not run | not run | met (schematic) |
-| function_corners | convert.wrong_codes | at most 0 codes | 0 | 0 | 0 | met (schematic) |
+| function_corners (DR7) | convert.wrong_codes | at most 0 codes | 0 | 0 | 0 | met (schematic) |
 | first_conversion | convert.first_code_error_lsb | at most 1 LSB | 0 | 0 | 0 | met (schematic) |
 | active_current | convert.active_current_ua | at most 350 uA | 58.4 | (39.4) | (86.3) | met (schematic) |
-| powerdown_current | convert.powerdown_current_ua | at most 1.0 uA | (0.032) | (0.017) | 0.507 | met (schematic) |
+| powerdown_current (DR2) | convert.powerdown_current_ua | at most 1.0 uA | (0.032) | (0.017) | 0.507 | met (schematic) |
 | bias_startup | startup.settle_ns | at most 1000 ns | 94.3 | 111.0 | 84.1 | met (schematic) |
 | sndr | model.sndr_db | at least 56 dB | | | | pending: the model is not built |
 | model_delay_agreement | model.delay_agreement_pct | at most 20 % | | | | pending: the model is not built |
@@ -54,15 +54,15 @@ Rows of the project's own configuration, for the findings of the design review (
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
 | gain_error (DR1) | convert.gain_error_pct | at most 5 % | 3.27 | 2.84 | 3.69 | met (schematic) |
-| sampler_thd (DR3) | sampler.thd_db | at most -65 dB | -75.4 | -76.9 | -73.9 | met (schematic) |
+| sampler_thd (DR4) | sampler.thd_db | at most -65 dB | -75.4 | -76.9 | -73.9 | met (schematic) |
 | tail_margin (DR5) | noise.tail_margin_mv | at least 50 mV | 92.3 | 87.2 | 76.0 | met (schematic) |
 | sr_glitches (DR6) | delay.sr_glitches | at most 0 events | 0 | 0 | 0 | met (schematic), see below |
-| bias_ramp (DR7) | startup.ramp_current_ratio | at least 0.5 | 1.000 | 1.000 | 1.000 | met (schematic) |
+| bias_ramp (DR8) | startup.ramp_current_ratio | at least 0.5 | 1.000 | 1.000 | 1.000 | met (schematic) |
 | immunity_mismatch (S2) | immunity.decision_errors | at most 0 errors, 5 seeds | 0 | 0 | 0 | met (schematic) |
 
 Figures in brackets are measured by the same runs at corners where the specification gives no limit. The power-down
 row is judged at fast_hot alone, as the specification gives it, and the active current at typical alone. Other
-figures of the same runs: the sampler's settling error is at most 0.0006 LSB and its distortion read just before the
+figures of the same runs: the sampler's settling error (DR3, DR9) is at most 0.0006 LSB and its distortion read just before the
 last comparator edge is -75.4, -76.9 and -73.2 dB; the preamplifier gain is 4.6, 4.3 and 4.7; the bias current is
 10.1, 6.7 and 15.2 uA (typical, slow_cold, fast_hot). The sr_glitches row can't fail by construction in this first
 cut, because q and qb are buffered by inverters from opposite halves of the latch; doc/design_review.rst says so.
