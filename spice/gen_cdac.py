@@ -4,20 +4,32 @@ import sys
 
 BITS = 9
 UNIT = "cap_cmim w=1.15u l=1.15u"
-DIFFUSION = 0.34  # um, the kit's source and drain length for one finger
+DIFFUSION = 0.34  # um, source and drain length at the outer ends of a device
+INNER_DIFFUSION = 0.38  # um, shared source or drain between two fingers
+MAX_FINGER = 10.0  # um, the widest finger inside the model's range
 
 # Driver widths (um) per half, PMOS and NMOS. The bit-9 half sets the scale
-# (PMOS 10.5u, NMOS 1.5u, about 0.4 ns at slow_cold), and the rest follow their
+# (PMOS 10.5u in two fingers, NMOS 1.5u, about 0.4 ns at slow_cold), and the rest follow their
 # unit count down to the minimum width.
 PMOS_PER_UNIT = 10.5 / 256
 NMOS_PER_UNIT = 1.5 / 256
 MIN_WIDTH = 0.15
 
 
+def fingers(width):
+    return math.ceil(width / MAX_FINGER - 1e-9)
+
+
 def junctions(width):
-    area = width * DIFFUSION
-    perimeter = 2 * (width + DIFFUSION)
-    return f"as={area:.4g}p ad={area:.4g}p ps={perimeter:.4g}u pd={perimeter:.4g}u"
+    """Source and drain geometry, with the source on the outer ends of an even finger count."""
+    count = fingers(width)
+    finger = width / count
+    lengths = [DIFFUSION] + [INNER_DIFFUSION] * (count - 1) + [DIFFUSION]
+    source, drain = lengths[0::2], lengths[1::2]
+    areas = [sum(finger * length for length in side) for side in (source, drain)]
+    perimeters = [sum(2 * (finger + length) for length in side) for side in (source, drain)]
+    return (f"ng={count} as={areas[0]:.4g}p ad={areas[1]:.4g}p "
+            f"ps={perimeters[0]:.4g}u pd={perimeters[1]:.4g}u")
 
 
 def width(units, per_unit):
@@ -35,9 +47,9 @@ def half(bit, side):
     pmos = width(units, PMOS_PER_UNIT)
     nmos = width(units, NMOS_PER_UNIT)
     lines = [f"* bit {bit}{side}, {units} unit{'s' if units > 1 else ''}"]
-    lines.append(f"xdp{bit}{side} {plate} {control} vref vdd sg13_lv_pmos w={pmos:g}u l=0.13u ng=1 {junctions(pmos)}"
+    lines.append(f"xdp{bit}{side} {plate} {control} vref vdd sg13_lv_pmos w={pmos:g}u l=0.13u {junctions(pmos)}"
                  f" $ {reason(pmos, units)}")
-    lines.append(f"xdn{bit}{side} {plate} {control} vss vsub sg13_lv_nmos w={nmos:g}u l=0.13u ng=1 {junctions(nmos)}"
+    lines.append(f"xdn{bit}{side} {plate} {control} vss vsub sg13_lv_nmos w={nmos:g}u l=0.13u {junctions(nmos)}"
                  f" $ {reason(nmos, units)}")
     lines.append(f"xw{bit}{side} {plate} vss cparasitic c={1 + 0.1 * units:g}f")
     for index in range(units):

@@ -21,3 +21,13 @@ def test_cases_match_their_generator():
 
     for name, lines in make_cases.CASES.items():
         assert (ROOT / "tests" / "cases" / name).read_text() == "\n".join(lines) + "\n", name
+
+
+def test_cdac_fingers_within_model_range():
+    text = (ROOT / "spice" / "kirs_cdac.sp").read_text()
+    devices = [line for line in text.splitlines() if " sg13_lv_" in line]
+    assert len(devices) == 36
+    for line in devices:
+        fields = dict(field.split("=", 1) for field in line.split("$")[0].split() if "=" in field)
+        finger = float(fields["w"].rstrip("u")) / int(fields["ng"])
+        assert 0.15 <= finger <= 10.0, line
