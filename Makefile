@@ -2,6 +2,7 @@
 
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
+VENV = build/venv
 
 .PHONY: all logic cdac convert test signoff clean
 
@@ -22,8 +23,13 @@ spice/kirs_cdac.sp: spice/gen_cdac.py
 convert: all
 	$(SIGNOFF) sim signoff/kirs.toml convert --corner typical -j 2
 
-test:
-	python3 -m pytest -q tests
+# The tests run in their own environment, so a fresh machine needs nothing but Python.
+$(VENV)/bin/pytest:
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest klayout
+
+test: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
 
 signoff: all
 	$(SIGNOFF) run signoff/kirs.toml -j $(JOBS)
