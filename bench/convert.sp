@@ -32,9 +32,11 @@ rrst rst_src rst_n 50
 vpd pd_src 0 pwl(0 0 {tpd_on} 0 {tpd_on+100p} {vdd} {tpd_off} {vdd} {tpd_off+100p} 0)
 rpd pd_src pd 50
 
-* input levels in LSB, then volts; level n is sampled at ts1 + (n - 1) tconv and set 100 ns before
-.param l1={2.5*lsb} l2=0.4 l3={-0.5*lsb} l4=-0.7 l5={0.5*lsb} l6=0.1 l7={-1.5*lsb} l8=-0.4
-.param l9={1.5*lsb} l10=0.7 l11={-2.5*lsb} l12=-0.1 l13={4.5*lsb} l14={-4.5*lsb} l15={2.5*lsb}
+* Input levels in LSB, then volts. Level n is sampled at ts1 + (n - 1) tconv and set 100 ns before.
+* The six large levels give codes whose bits 3 to 8 alternate both ways (911, 147, 598, 342, 801 and 168),
+* and each sits 0.1 LSB inside a code, so a swapped or stuck data bit moves some code off the line.
+.param l1={2.5*lsb} l2=0.6236 l3={-0.5*lsb} l4=-0.5689 l5={0.5*lsb} l6=0.1345 l7={-1.5*lsb} l8=-0.2655
+.param l9={1.5*lsb} l10=0.4517 l11={-2.5*lsb} l12=-0.5373 l13={4.5*lsb} l14={-4.5*lsb} l15={2.5*lsb}
 vdiff vdiff 0 pwl(0 {l1}
 + {ts1+1*tconv-100n} {l1} {ts1+1*tconv-99.9n} {l2} {ts1+2*tconv-100n} {l2} {ts1+2*tconv-99.9n} {l3}
 + {ts1+3*tconv-100n} {l3} {ts1+3*tconv-99.9n} {l4} {ts1+4*tconv-100n} {l4} {ts1+4*tconv-99.9n} {l5}

@@ -55,6 +55,36 @@ def test_dead_low_bit_fails():
     assert convert_codes.judge(levels, dead)["wrong_codes"] > 0
 
 
+def stuck(bit, value):
+    return lambda code: code | (1 << bit) if value else code & ~(1 << bit)
+
+
+def swapped(bit):
+    def swap(code):
+        low, high = (code >> bit) & 1, (code >> (bit + 1)) & 1
+        return (code & ~(3 << bit)) | (low << (bit + 1)) | (high << bit)
+    return swap
+
+
+BIT_FAULTS = ({f"data{bit}_stuck_{value}": stuck(bit, value) for bit in range(10) for value in (0, 1)}
+              | {f"data{bit + 1}_data{bit}_swapped": swapped(bit) for bit in range(9)})
+
+
+def test_levels_exercise_every_bit_against_its_neighbours():
+    _, codes = ideal()
+    for bit in range(9):
+        pairs = {((code >> (bit + 1)) & 1, (code >> bit) & 1) for code in codes}
+        assert {(0, 1), (1, 0)} <= pairs, bit
+
+
+@pytest.mark.parametrize("name", sorted(BIT_FAULTS))
+def test_data_bit_fault_fails(name):
+    levels, codes = ideal()
+    broken = [BIT_FAULTS[name](code) for code in codes]
+    assert broken != codes
+    assert convert_codes.judge(levels, broken)["wrong_codes"] > 0
+
+
 def test_large_offset_counts_once():
     levels, codes = ideal()
     assert convert_codes.judge(levels, [c + 12 for c in codes])["wrong_codes"] == 1

@@ -7,8 +7,8 @@ LSB = 0.8 / 512
 
 
 def convert_ideal():
-    levels = [2.5 * LSB, 0.4, -0.5 * LSB, -0.7, 0.5 * LSB, 0.1, -1.5 * LSB, -0.4,
-              1.5 * LSB, 0.7, -2.5 * LSB, -0.1, 4.5 * LSB, -4.5 * LSB, 2.5 * LSB]
+    levels = [2.5 * LSB, 0.6236, -0.5 * LSB, -0.5689, 0.5 * LSB, 0.1345, -1.5 * LSB, -0.2655,
+              1.5 * LSB, 0.4517, -2.5 * LSB, -0.5373, 4.5 * LSB, -4.5 * LSB, 2.5 * LSB]
     lines = ["* ideal 10-bit converter, codes = floor(v / LSB) + 512, written by make_cases.py"]
     for number, level in enumerate(levels, 1):
         lines += [f"level{number} = {level:.9e}", f"code{number} = {math.floor(level / LSB) + 512}"]
