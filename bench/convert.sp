@@ -61,7 +61,7 @@ xadc vinp vinn vref vdda vssa vsub clk pd sample_l comp_en_l
 .tran 100p {ts1+15*tconv+20n} uic
 
 .control
-save v(vdiff) v(vsub) v(supply_a) i(vsa) v(pd) v(sample_l) v(valid_l) v(ready_l)
+save v(vdiff) v(vsub) v(supply_a) i(vsa) i(vref_src) v(pd) v(sample_l) v(valid_l) v(ready_l)
 + v(data9_l) v(data8_l) v(data7_l) v(data6_l) v(data5_l) v(data4_l) v(data3_l) v(data2_l) v(data1_l) v(data0_l)
 run
 
@@ -84,10 +84,12 @@ while n <= 15
   let n = n + 1
 end
 
-* supply currents, aggressor and reference excluded
+* supply currents, aggressor and reference excluded, and the reference on its own
 let t_stop = t_first_sample + 15 * 200n
 meas tran i_active avg i(vsa) from=$&t_first_sample to=$&t_stop
 let active_current_ua = -i_active * 1e6
+meas tran i_reference avg i(vref_src) from=$&t_first_sample to=$&t_stop
+let reference_current_ua = -i_reference * 1e6
 meas tran t_pd_off when v(pd)=0.6 fall=1
 let t_pd_last = t_pd_off - 100n
 meas tran i_powerdown avg i(vsa) from=$&t_pd_last to=$&t_pd_off
@@ -95,7 +97,7 @@ let powerdown_current_ua = -i_powerdown * 1e6
 meas tran vsub_pp pp v(vsub) from=$&t_first_sample to=$&t_stop
 let vsub_bounce_mv = vsub_pp * 1000
 let first_sample_ns = t_first_sample * 1e9
-print first_sample_ns active_current_ua powerdown_current_ua vsub_bounce_mv
+print first_sample_ns active_current_ua reference_current_ua powerdown_current_ua vsub_bounce_mv
 .endc
 
 .end
