@@ -3,7 +3,7 @@
 .include ../spice/kirs_comparator.sp
 
 .param tbit=16.6667n tedge=2n vcm=0.65
-.param first=0 second=0 third=0
+.param d1=0 d2=0 d3=0 d4=0 d5=0 d6=0
 
 * supplies, substrate and aggressor
 vsa supply_a 0 {vdd}
@@ -16,10 +16,11 @@ rclk clk_source bclk 50
 xclock clk_comp bclk vdda vssa sg13g2_buf_4
 
 * differential input, one value per decision, stepped 3 ns after each edge
-vinp source_p 0 pwl(0 {vcm+first/2} {tedge+3n} {vcm+first/2} {tedge+3.1n} {vcm+second/2}
-+ {tedge+tbit+3n} {vcm+second/2} {tedge+tbit+3.1n} {vcm+third/2})
-vinn source_n 0 pwl(0 {vcm-first/2} {tedge+3n} {vcm-first/2} {tedge+3.1n} {vcm-second/2}
-+ {tedge+tbit+3n} {vcm-second/2} {tedge+tbit+3.1n} {vcm-third/2})
+.param t1={tedge+3n} t2={tedge+tbit+3n} t3={tedge+2*tbit+3n} t4={tedge+3*tbit+3n} t5={tedge+4*tbit+3n}
+vdiff diff 0 pwl(0 {d1} {t1} {d1} {t1+0.1n} {d2} {t2} {d2} {t2+0.1n} {d3} {t3} {d3} {t3+0.1n} {d4}
++ {t4} {d4} {t4+0.1n} {d5} {t5} {d5} {t5+0.1n} {d6})
+bsource_p source_p 0 v={vcm}+v(diff)/2
+bsource_n source_n 0 v={vcm}-v(diff)/2
 rsource_p source_p inp 1k
 rsource_n source_n inn 1k
 xhold_p inp vssa cap_cmim w=38.2u l=38.2u
@@ -39,9 +40,9 @@ set low = -40e-3
 set high = 40e-3
 repeat 12
   let middle = ($low + $high) / 2
-  alterparam first = $&middle
-  alterparam second = $&middle
-  alterparam third = $&middle
+  alterparam d1 = $&middle
+  alterparam d2 = $&middle
+  alterparam d3 = $&middle
   reset
   tran 10p 25n 0 20p
   let half = v(supply_a)[0] / 2
@@ -56,32 +57,63 @@ end
 let trip = ($low + $high) / 2
 set trip = "$&trip"
 
-* one decision below, one above, one below, each 1 mV from the trip point
+* A trip point on the edge of the search window is no trip point, so the run prints nothing.
+if abs($trip) gt 39.9m
+  echo "delay: the trip point lies on the edge of the search, beyond 40 mV"
+  quit 1
+end
+
+* Six decisions 1 mV from the trip point: below, three above, two below. The delay is timed on the
+* second and fifth, and the output must not move at all on the holds in between.
 let below = $trip - 1m
 let above = $trip + 1m
-alterparam first = $&below
-alterparam second = $&above
-alterparam third = $&below
+alterparam d1 = $&below
+alterparam d2 = $&above
+alterparam d3 = $&above
+alterparam d4 = $&above
+alterparam d5 = $&below
+alterparam d6 = $&below
 reset
-tran 10p 44n 0 20p
+tran 10p 102n 0 20p
 let half = v(supply_a)[0] / 2
 meas tran clock_rise_up when v(clk_comp)=$&half rise=2
-meas tran clock_rise_down when v(clk_comp)=$&half rise=3
+meas tran clock_rise_down when v(clk_comp)=$&half rise=5
 meas tran comp_up when v(comp)=$&half rise=last from=18n to=34n
-meas tran comp_down when v(comp)=$&half fall=last from=34n to=44n
-meas tran vsub_pp pp v(vsub) from=1n to=44n
+meas tran comp_down when v(comp)=$&half fall=last from=68n to=84n
+meas tran vsub_pp pp v(vsub) from=1n to=102n
 let delay_up = comp_up - clock_rise_up
 let delay_down = comp_down - clock_rise_down
 let delay_1mv_ns = 1e9 * (delay_up + delay_down + abs(delay_up - delay_down)) / 2
 let trip_mv = 1e3 * $trip
 
-* both SR outputs high after the first decision has settled
-let start = 5n
-let late = time gt start
-let both = (v(comp) gt half) and (v(compb) gt half) and late
-let points = length(both)
-let starts = (both[1, points - 1] - both[0, points - 2]) gt 0.5
-let sr_glitches = mean(starts) * length(starts)
+* Crossings of comp and compb that the sequence does not call for, from the second decision on.
+* Each window runs from 1 ns before a clock edge to 1 ns before the next, and calls for one
+* crossing of each output where the decision changes, none where it holds.
+let upper = (v(comp) gt half)
+let lower = (v(compb) gt half)
+let points = length(upper)
+let comp_moves = abs(upper[1, points - 1] - upper[0, points - 2])
+let compb_moves = abs(lower[1, points - 1] - lower[0, points - 2])
+let when = time[1, points - 1]
+compose called values 1 0 0 1 0
+let sr_glitches = 0
+let window = 0
+while window < 5
+  let start = 2n + (window + 1) * 16.6667n - 1n
+  let finish = start + 16.6667n
+  let inside = (when gt start) and (when le finish)
+  let comp_count = mean(comp_moves * inside) * length(inside)
+  let compb_count = mean(compb_moves * inside) * length(inside)
+  let extra_comp = comp_count - called[window]
+  let extra_compb = compb_count - called[window]
+  if extra_comp gt 0
+    let sr_glitches = sr_glitches + extra_comp
+  end
+  if extra_compb gt 0
+    let sr_glitches = sr_glitches + extra_compb
+  end
+  let window = window + 1
+end
 let vsub_bounce_mv = 1e3 * vsub_pp
 print delay_1mv_ns trip_mv sr_glitches vsub_bounce_mv
 .endc
