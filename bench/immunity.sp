@@ -59,13 +59,11 @@ end
 let trip = ($low + $high) / 2
 set trip_still = "$&trip"
 
-* trip point with the aggressor running, a short bisection within 2 mV of the still one
-let low = $trip_still - 2m
-let high = $trip_still + 2m
-set low = "$&low"
-set high = "$&high"
+* trip point with the aggressor running, over the same window as the still one
+set low = -40e-3
+set high = 40e-3
 alterparam aggressor = 1
-repeat 6
+repeat 10
   let middle = ($low + $high) / 2
   alterparam first = $&middle
   alterparam second = $&middle
@@ -83,6 +81,16 @@ end
 let trip = ($low + $high) / 2
 set trip_running = "$&trip"
 
+* A trip point on the edge of a search window is no trip point, so the run prints nothing.
+if abs($trip_still) gt 39.9m
+  echo "immunity: the still trip point lies on the edge of the search, beyond 40 mV"
+  quit 1
+end
+if abs($trip_running) gt 39.9m
+  echo "immunity: the trip point with the aggressor running lies on the edge of the search, beyond 40 mV"
+  quit 1
+end
+
 * 100 decisions at 3 mV about the still trip point, negative first, aggressor running
 alterparam first = $trip_still
 alterparam second = $trip_still
@@ -91,10 +99,30 @@ reset
 tran 20p 1660.5n 0 100p
 meas tran vsub_pp pp v(vsub) from=1n to=1660n
 let half = v(supply_a)[0] / 2
-let both = (v(comp) gt half) and (v(compb) gt half) and (time gt 5n)
-let points = length(both)
-let starts = (both[1, points - 1] - both[0, points - 2]) gt 0.5
-let sr_glitches = mean(starts) * length(starts)
+
+* Every decision after the first changes sign, so each window from 1 ns before a clock edge to 1 ns
+* before the next calls for exactly one crossing of comp and one of compb. Any more are glitches.
+let upper = (v(comp) gt half)
+let lower = (v(compb) gt half)
+let points = length(upper)
+let comp_moves = abs(upper[1, points - 1] - upper[0, points - 2])
+let compb_moves = abs(lower[1, points - 1] - lower[0, points - 2])
+let when = time[1, points - 1]
+let sr_glitches = 0
+let window = 1
+while window < 100
+  let start = 2n + window * 16.6667n - 1n
+  let inside = (when gt start) and (when le start + 16.6667n)
+  let extra_comp = mean(comp_moves * inside) * length(inside) - 1
+  let extra_compb = mean(compb_moves * inside) * length(inside) - 1
+  if extra_comp gt 0
+    let sr_glitches = sr_glitches + extra_comp
+  end
+  if extra_compb gt 0
+    let sr_glitches = sr_glitches + extra_compb
+  end
+  let window = window + 1
+end
 set sr_glitches = "$&sr_glitches"
 set vsub_pp = "$&vsub_pp"
 set half = "$&half"
