@@ -2,9 +2,10 @@ KIRS design review
 ==================
 
 The plan was reviewed before any circuit was designed, by reviewers who got only the specification and the plan and
-worked concrete cases by hand. A second review of the plan, also by reading, added the cases S1 to S4. Each finding is
-listed with the fix that went into the design and the test or run that now covers it. Figures for these runs are in the
-results table of the README.
+worked concrete cases by hand. A second review of the plan, also by reading, added the cases S1 to S4. The first cut
+was then reviewed as built (R1 to R9), and the plans for the drawn core and the model were read against signoff's rules
+and the run times of the first cut (P1 to P5 so far). Each finding is listed with the fix that went into the design and
+the test or run that now covers it. Figures for these runs are in the results table of the README.
 
 First review
 ------------
@@ -112,3 +113,113 @@ Second review
      - serious
      - The layout script is to place and route the three blocks as one kirs_comparator cell, checked and extracted whole.
      - not built yet: listed under the layout in signoff/pending
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - sr_glitches counted q and qb both high, which the output inverters make impossible. A NAND half that flips on
+       the common dip of both StrongARM outputs shows as both low, or as comp moving when it should hold.
+     - serious
+     - The delay bench runs six decisions at 1 mV (below, three above, two below) and counts every crossing of comp
+       and compb that the sequence does not call for. The immunity bench counts the same over its 100 decisions. An
+       unskewed NAND latch and one with its skew reversed both passed at all three corners, because the output that
+       holds dips only to about 0.53 of vdd at 1 mV (doc/design_notes.md). The count was shown to fail on a latch
+       with its cross-coupling cut.
+     - delay ``sr_glitches`` (row sr_glitches) at every corner, immunity ``sr_glitches``
+   * - R2
+     - The convert levels left data bits 3 to 5 equal in every expected code, so a swap of data[4] and data[3] passed.
+     - serious
+     - The six large levels give codes 911, 147, 598, 342, 801 and 168, in which every pair of neighbouring bits
+       takes both orders. Each sits 0.1 LSB inside its code, so a change of one code leaves the line by more than one.
+     - tests/test_convert_codes.py, one case for every data bit stuck at 0 and at 1 and every adjacent swap (all 29
+       fail the judge as they must)
+   * - R3
+     - A bias core that never starts reads settle_ns 0 and ramp_current_ratio 1.
+     - serious
+     - A floor on the bias current at every corner.
+     - startup ``bias_current_ua`` (row bias_floor), and one run outside CI with the start-up leg removed
+   * - R4
+     - At fast_hot with a 1.05 V input, xmcasc of kirs_tgate held 1.53 V for 11 ps at turn-off, over the kit's 1.5 V.
+     - minor
+     - The gate falls before casc does.
+     - sampler ``switch_vds_max_v`` and ``switch_vgs_max_v`` at full-scale input (rows switch_vds, switch_vgs)
+   * - R5
+     - The bit-9 drivers of kirs_cdac were single 10.5 um fingers, outside the model's 0.15 to 10 um.
+     - minor
+     - Two fingers of 5.25 um, written by spice/gen_cdac.py.
+     - tests/test_generated.py
+   * - R6
+     - trip_shift_mv came from a search confined to 2 mV about the still trip point.
+     - minor
+     - Both immunity searches cover 40 mV either side, and a trip point on the edge of a search stops the run with
+       no figure. The delay bench does the same.
+     - immunity ``trip_shift_mv``
+   * - R7
+     - On a fresh machine ``make test`` failed for want of pytest.
+     - serious
+     - ``make test`` makes its own virtual environment under build/ and installs pytest there. .ci/run calls it.
+     - .ci/run on a clean clone with an empty HOME
+   * - R8
+     - The convert bench took 22 to 26 minutes a corner, because ngspice cuts trtol to 1 when XSPICE devices are
+       present.
+     - minor
+     - See the note on run settings in doc/design_notes.md, where both settings were run at all three corners.
+     - convert at every corner, both settings
+   * - R9
+     - The reference current was not measured.
+     - minor
+     - convert prints ``reference_current_ua``, the mean current of vref over the fifteen conversions.
+     - convert
+
+Plans for the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - Listing kirs_comparator in place of its children stops signoff, and benches that place the children directly
+       fail with an unknown subcircuit.
+     - fatal
+     - kirs_comparator has a [[cell]] whose schematic lists its own file and its children's. startup and sampler place
+       kirs_comparator.
+     - every configuration in CI
+   * - P2
+     - The analog configuration lists only kirs_comparator, so the delay bench can't find kirs_bias.
+     - serious
+     - kirs_bias is listed in signoff/kirs_comparator.toml with no layout, which signoff only notes.
+     - signoff/kirs_comparator.toml in CI
+   * - P3
+     - A fault on a long bench reruns it at every corner and overruns CI.
+     - serious
+     - Each planted fault aims at a short bench: the bias resistor fault at the noise bench (seconds a run), the guard
+       ring fault at LVS.
+     - faults check in CI
+   * - P4
+     - A crossing kept as a corner of kirs.toml would run every row there, convert included.
+     - serious
+     - The crossings have their own configuration outside signoff/, run by ``make crossings``. Crossing cases that
+       failed and were mended are kept in a small configuration of their own with only the short benches.
+     - doc/crossings.md
+   * - P5
+     - [spice] options apply to every corner, so a faster setting can't be kept at some corners only.
+     - moderate
+     - A setting is kept only if all 15 codes and first_conversion are identical at all three corners and the
+       currents agree within 2 %.
+     - convert at three corners, both settings (doc/design_notes.md)
