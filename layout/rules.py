@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Latch-up tie distance (LU.b) and wide-metal spacing of an SG13G2 GDS, counted as violations."""
 
+import argparse
 import math
 import os
+import re
 import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
@@ -147,9 +149,20 @@ def wide_metal(regions, dbu, rule):
     return pairs.polygons().merged().count()
 
 
-def measure(gds):
+def check_netlist(netlist, cell):
+    try:
+        text = Path(netlist).read_text(errors="replace")
+    except OSError as error:
+        raise RulesError(f"cannot read the netlist {netlist}: {error}")
+    if not re.search(rf"^\s*\.subckt\s+{re.escape(cell)}(\s|$)", text, re.IGNORECASE | re.MULTILINE):
+        raise RulesError(f"{netlist} has no .subckt {cell}, so the GDS is not the cell being judged")
+
+
+def measure(gds, netlist=None):
     numbers = kit_layer_numbers()
     layout, top = read_top_cell(gds)
+    if netlist is not None:
+        check_netlist(netlist, top.name)
     regions = flat_regions(layout, top, numbers)
     empty = [name for name in NEEDED_LAYERS if regions[name].is_empty()]
     if empty:
@@ -168,12 +181,12 @@ def measure(gds):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: rules.py LAYOUT.gds", file=sys.stderr)
-        return 2
+    parser = argparse.ArgumentParser(description="Count LU.b and wide-metal spacing violations in a GDS.")
+    parser.add_argument("gds", help="layout with exactly one top cell")
+    parser.add_argument("--netlist", help="netlist that must hold a .subckt named like the top cell")
+    arguments = parser.parse_args(argv)
     try:
-        figures = measure(argv[0])
+        figures = measure(arguments.gds, arguments.netlist)
     except RulesError as error:
         print(f"rules.py: {error}", file=sys.stderr)
         return 1

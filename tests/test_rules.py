@@ -263,8 +263,8 @@ def test_lu_b_inside_a_guard_ring(tmp_path, inner, expected):
 
 # command line
 
-def run_script(gds, interpreter=sys.executable, env=None):
-    return subprocess.run([interpreter, str(SCRIPT), str(gds)], capture_output=True, text=True, env=env)
+def run_script(gds, interpreter=sys.executable, env=None, options=()):
+    return subprocess.run([interpreter, str(SCRIPT), str(gds), *options], capture_output=True, text=True, env=env)
 
 
 def parse(stdout):
@@ -325,5 +325,25 @@ def test_missing_kit_fails(tmp_path):
     gds = write_gds(tmp_path / "case.gds", ANCHOR)
     env = dict(os.environ, PDK_ROOT=str(tmp_path / "nokit"))
     result = run_script(gds, env=env)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_netlist_of_the_same_cell_is_accepted(tmp_path):
+    gds = write_gds(tmp_path / "case.gds", ANCHOR + beside("Metal1", 0.5, 0.21, 2.0))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.SUBCKT top a b\nR1 a b 1k\n.ends top\n")
+    result = run_script(gds, options=["--netlist", str(netlist)])
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["m1_e_violations"] == 1
+
+
+@pytest.mark.parametrize("text", [None, "* cells\n.subckt topper a b\n.ends\n", "* cells\nx1 a b top\n"], ids=["missing", "other_cell", "instance_only"])
+def test_netlist_of_another_cell_fails(tmp_path, text):
+    gds = write_gds(tmp_path / "case.gds", ANCHOR + beside("Metal1", 0.5, 0.21, 2.0))
+    netlist = tmp_path / "cells.spice"
+    if text is not None:
+        netlist.write_text(text)
+    result = run_script(gds, options=["--netlist", str(netlist)])
     assert result.returncode != 0
     assert "=" not in result.stdout
