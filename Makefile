@@ -3,6 +3,9 @@
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 VENV = build/venv
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PDK_ROOT PYTHON_EXE
 
 .PHONY: all logic cdac convert test signoff clean
 
