@@ -2,10 +2,11 @@
 
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
+PYTHON_EXE ?= python3
 
-.PHONY: all logic cdac convert test signoff clean
+.PHONY: all logic cdac layout layout-png convert test signoff clean
 
-all: logic cdac
+all: logic cdac layout
 
 logic: build/sar/kirs_sar_cosim.vvp
 
@@ -18,6 +19,16 @@ cdac: spice/kirs_cdac.sp
 spice/kirs_cdac.sp: spice/gen_cdac.py
 	python3 spice/gen_cdac.py > $@.tmp
 	mv $@.tmp $@
+
+# The comparator core is drawn from IHP's PCells by a klayout.db script
+layout: build/gds/kirs_comparator.gds
+
+build/gds/kirs_comparator.gds: layout/kirs_comparator.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/kirs_comparator.py $@
+
+layout-png: build/gds/kirs_comparator.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/kirs_comparator.png
 
 convert: all
 	$(SIGNOFF) sim signoff/kirs.toml convert --corner typical -j 2

@@ -27,8 +27,4 @@ xtail7 mirror nbias vss vsub sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.
 xpd_p pd_b pd vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, static
 xpd_n pd_b pd vss vsub sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, static
 
-* wiring to the latch
-xwirep outp vss cparasitic c=5f
-xwiren outn vss cparasitic c=5f
-
 .ends kirs_preamp

@@ -1,0 +1,354 @@
+"""Layout of the KIRS comparator core (preamplifier, StrongARM latch and SR latch) from IHP's PCells."""
+
+import os
+import sys
+
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path += [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+
+# Device sizes
+# Instance -> (total width, length, fingers) in um, as in spice/kirs_preamp.sp, spice/kirs_strongarm.sp and
+# spice/kirs_srlatch.sp. A size changed here must be changed there too. Paired instances share one entry.
+SIZES = {
+    "preamp.xinp/xinn": (5.0, 0.5, 2),
+    "preamp.xload": (0.5, 42.0),
+    "preamp.xswitch": (8.0, 0.13, 2),
+    "preamp.xtail": (2.0, 1.0, 1),
+    "preamp.xpd_p": (0.5, 0.13, 1),
+    "preamp.xpd_n": (0.5, 0.13, 1),
+    "strongarm.xtail": (4.0, 0.13, 2),
+    "strongarm.xinp/xinn": (3.0, 0.2, 2),
+    "strongarm.xlatch_nn/np": (2.0, 0.13, 1),
+    "strongarm.xlatch_pn/pp": (2.0, 0.13, 1),
+    "strongarm.xreset": (1.0, 0.13, 1),
+    "srlatch.xset_p/xreset_p": (0.3, 0.13, 1),
+    "srlatch.xset_keep/xreset_keep": (0.5, 0.13, 1),
+    "srlatch.xset_hold/xreset_hold": (1.0, 0.13, 1),
+    "srlatch.xset_n/xreset_n": (1.5, 0.3, 1),
+    "srlatch.xq_p/xqb_p": (2.0, 0.13, 1),
+    "srlatch.xq_n/xqb_n": (1.0, 0.13, 1),
+}
+TAIL_COPIES = 8
+
+TRACK = 0.6  # pitch of Metal2 tracks and Metal3 trunks
+RING = 0.5  # width of a guard ring bar
+GAP = 1.2  # between the outer edges of two rings
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("kirs_comparator")
+
+LAYER = {name: layout.layer(*spec) for name, spec in {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "m2.text": (10, 25), "m3.text": (30, 25)}.items()}
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(LAYER[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def pcell(name, params):
+    return layout.create_cell(name, "SG13_dev", params)
+
+
+def instance(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
+
+
+def shapes_of(cell, layer):
+    region = db.Region(cell.begin_shapes_rec(LAYER[layer])).merged()
+    return sorted((shape.bbox().to_dtype(layout.dbu) for shape in region.each()), key=lambda b: b.left)
+
+
+def via1(x, y):
+    square("via1", x, y, 0.19)
+    box("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+
+
+def gate_contact(x, y, length):
+    width = max(0.3, length)
+    box("poly", x - width / 2, y - 0.15, x + width / 2, y + 0.15)
+    square("cont", x, y, 0.16)
+    box("m1", x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+
+
+# Wiring
+# Every net runs on horizontal Metal2 tracks, one level per net in each channel, and rows or groups are joined by
+# vertical Metal3 trunks placed by hand below.
+tracks = []  # [net, y, x0, x1]
+trunks = []  # (net, x, y0, y1)
+
+
+def track(net, y, x0, x1):
+    tracks.append([net, y, min(x0, x1), max(x0, x1)])
+
+
+def trunk(net, x, y_range=None):
+    """Joins the tracks of net within y_range at x, stretching each track to reach it."""
+    joined = [t for t in tracks if t[0] == net and (y_range is None or y_range[0] <= t[1] <= y_range[1])]
+    for t in joined:
+        t[2], t[3] = min(t[2], x - 0.3), max(t[3], x + 0.3)
+        square("via2", x, t[1], 0.19)
+    y0, y1 = min(t[1] for t in joined), max(t[1] for t in joined)
+    if y1 - y0 < 0.5:
+        y1 = y0 + 0.5
+    for other, ox, oy0, oy1 in trunks:
+        assert other == net or abs(ox - x) >= TRACK - 1e-6 or oy1 < y0 - 0.4 or oy0 > y1 + 0.4, (net, other)
+    trunks.append((net, x, y0, y1))
+    box("m3", x - 0.15, y0 - 0.15, x + 0.15, y1 + 0.15)
+
+
+class Group:
+    """Rows of transistors of one kind inside one guard ring."""
+
+    def __init__(self, kind, x=0.0):
+        self.kind, self.x = kind, x
+        self.rows, self.dummy_bars, self.left, self.right = [], [], float("inf"), -float("inf")
+
+    def row(self, *devices):
+        """A device is (size key, strip nets, gate nets), strips from left to right; no nets marks a dummy."""
+        self.rows.append(devices)
+
+    def build(self, y):
+        self.bottom = y
+        for devices in self.rows:
+            cells = []
+            for key, strips, gates in devices:
+                w, l, ng = SIZES[key]
+                finger = w / ng
+                cell = pcell(self.kind, {"w": f"{w:.3f}u", "l": f"{l}u", "ng": ng})
+                cells.append((cell, strips, gates, finger, l))
+            widths = [shapes_of(cell, "activ")[0].width() for cell, *_ in cells]
+            height = max(c[3] for c in cells)
+            source_nets = list(dict.fromkeys(n for c in cells for n in c[1]))
+            gate_nets = list(dict.fromkeys(n for c in cells for n in c[2]))
+            base = y + 0.25 + TRACK * (len(source_nets) - 1) + 0.45
+            source_y = {n: base - 0.45 - TRACK * i for i, n in enumerate(source_nets)}
+            gate_y = {n: base + height + 0.85 + TRACK * i for i, n in enumerate(gate_nets)}
+            pins = {}
+            x = self.x - (sum(widths) + 0.5 * (len(cells) - 1)) / 2
+            self.left = min(self.left, x)
+            for (cell, strips, gates, finger, l), width in zip(cells, widths):
+                instance(cell, x, base)
+                strip_x = [x + b.center().x for b in shapes_of(cell, "m1") if b.height() > finger - 0.01]
+                gate_x = [x + b.center().x for b in shapes_of(cell, "poly")]
+                contact_y = base + finger + 0.32
+                if not strips:
+                    self.dummy(strip_x, gate_x, base + finger, contact_y, l)
+                for net, sx in zip(strips, strip_x):
+                    box("m1", sx - 0.08, base, sx + 0.08, source_y[net])
+                    via1(sx, source_y[net])
+                    pins.setdefault((net, source_y[net]), []).append(sx)
+                for net, gx in zip(gates, gate_x):
+                    gate_contact(gx, contact_y, l)
+                    box("m1", gx - 0.08, contact_y, gx + 0.08, gate_y[net])
+                    via1(gx, gate_y[net])
+                    pins.setdefault((net, gate_y[net]), []).append(gx)
+                x += width + 0.5
+            self.right = max(self.right, x - 0.5)
+            if self.kind == "pmos":
+                # one implant over the row, because the PCells' own pSD would leave gaps under pSD.b
+                box("psd", self.x - (x - 0.5 - self.x) - 0.18, base - 0.3, x - 0.5 + 0.18, base + height + 0.3)
+            for (net, ty), xs in pins.items():
+                track(net, ty, min(xs) - 0.3, max(xs) + 0.3)
+            y = (max(gate_y.values()) if gate_y else base + height) + 0.35
+        self.top = y
+        return y
+
+    def dummy(self, strip_x, gate_x, active_top, contact_y, l):
+        """Gate, source and drain of a dummy are strapped on Metal1 to the guard ring, so LVS drops it."""
+        for gx in gate_x:
+            gate_contact(gx, contact_y, l)
+        for sx in strip_x:
+            box("m1", sx - 0.08, active_top, sx + 0.08, contact_y)
+        self.dummy_bars.append((min(strip_x) - 0.08, max(strip_x) + 0.08, contact_y))
+
+    def place(self, y, net, margin=0.6):
+        """Builds the rows above y and closes them in a full tap ring: ptap on vsub around NMOS, ntap on vdd
+        in NWell around PMOS. Returns the top of the ring."""
+        self.build(y + RING + margin)
+        x0, x1 = self.left - margin, self.right + margin
+        y0, y1 = self.bottom - margin, self.top + margin
+        tap_ring(x0, y0, x1, y1, "p" if self.kind == "nmos" else "n", net)
+        for left, right, bar_y in self.dummy_bars:
+            if left < self.x:
+                box("m1", x0 - 0.1, bar_y - 0.13, right, bar_y + 0.13)
+            else:
+                box("m1", left, bar_y - 0.13, x1 + 0.1, bar_y + 0.13)
+        self.outline = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
+        return y1 + RING
+
+
+def tap_ring(x0, y0, x1, y1, tap, net):
+    """Ring bars outside the box (x0, y0, x1, y1), with a Metal2 track along the bottom and top bars."""
+    bars = [(x0 - RING, y0 - RING, x1 + RING, y0), (x0 - RING, y1, x1 + RING, y1 + RING),
+            (x0 - RING, y0, x0, y1), (x1, y0, x1 + RING, y1)]
+    for index, (bx0, by0, bx1, by1) in enumerate(bars):
+        box("activ", bx0, by0, bx1, by1)
+        box("m1", bx0, by0, bx1, by1)
+        horizontal = index < 2
+        low, high = (bx0, bx1) if horizontal else (by0 + 0.3, by1 - 0.3)
+        count = int((high - low - 0.36) / 0.42) + 1
+        start = (low + high) / 2 - (count - 1) * 0.21
+        for i in range(count):
+            along = start + 0.42 * i
+            middle = (by0 + by1) / 2 if horizontal else (bx0 + bx1) / 2
+            square("cont", along, middle, 0.16) if horizontal else square("cont", middle, along, 0.16)
+    if tap == "p":
+        box("psd", x0 - RING - 0.1, y0 - RING - 0.1, x1 + RING + 0.1, y0 + 0.1)
+        box("psd", x0 - RING - 0.1, y1 - 0.1, x1 + RING + 0.1, y1 + RING + 0.1)
+        box("psd", x0 - RING - 0.1, y0, x0 + 0.1, y1)
+        box("psd", x1 - 0.1, y0, x1 + RING + 0.1, y1)
+    else:
+        box("nwell", x0 - RING - 0.4, y0 - RING - 0.4, x1 + RING + 0.4, y1 + RING + 0.4)
+    for bar_y in (y0 - RING / 2, y1 + RING / 2):
+        for bx in (x0 - RING / 2, x1 + RING / 2):
+            via1(bx, bar_y)
+        track(net, bar_y, x0 - RING / 2 - 0.3, x1 + RING / 2 + 0.3)
+
+
+# Load resistors
+# Two loads between two dummies, vdd at the bottom ends and the outputs at the top ends, next to the input pair.
+# The dummies' ends are strapped to the guard ring, so both of their pins sit on vsub.
+width, length = SIZES["preamp.xload"]
+resistor = pcell("rppd", {"w": f"{width}u", "l": f"{length}u", "b": 0})
+loads = {-2.4: None, -0.8: "amp_n", 0.8: "amp_p", 2.4: None}
+resistor_bottom = 2.0
+ring_inside = 3.35
+for x, net in loads.items():
+    instance(resistor, x - width / 2, resistor_bottom)
+    low, high = resistor_bottom - 0.28, resistor_bottom + length + 0.28
+    if net:
+        via1(x, low)
+        via1(x, high)
+        track(net, high, x - 0.3, x + 0.3)
+    else:
+        for y in (low, high):
+            box("m1", x - 0.23, y - 0.15, (ring_inside + 0.1) * (1 if x > 0 else -1), y + 0.15)
+track("vdd", resistor_bottom - 0.28, -1.1, 1.1)
+tap_ring(-ring_inside, resistor_bottom - 1.3, ring_inside, resistor_bottom + length + 1.3, "p", "vsub")
+y = resistor_bottom + length + 1.3 + RING + GAP
+
+# Preamplifier
+# The input pair is a cross-quad with a dummy at each row end, so the two devices share one centroid and each
+# half of the pair is the mirror image of the other.
+preamp = Group("nmos")
+half = SIZES["preamp.xinp/xinn"]
+SIZES["preamp.quad"] = (2 * half[0] / half[2], half[1], 2)
+SIZES["preamp.dummy"] = (half[0] / half[2], half[1], 1)
+preamp.row(("preamp.dummy", [], []),
+           ("preamp.quad", ["amp_n", "tail", "amp_p"], ["inp", "inn"]),
+           ("preamp.dummy", [], []))
+preamp.row(("preamp.dummy", [], []),
+           ("preamp.quad", ["amp_p", "tail", "amp_n"], ["inn", "inp"]),
+           ("preamp.dummy", [], []))
+preamp.row(("preamp.xswitch", ["tail", "mirror", "tail"], ["pd_b", "pd_b"]),
+           ("preamp.xpd_n", ["pd_b", "vss"], ["pd"]))
+SIZES["preamp.tails"] = (TAIL_COPIES * SIZES["preamp.xtail"][0], SIZES["preamp.xtail"][1], TAIL_COPIES)
+preamp.row(("preamp.xtail", [], []),
+           ("preamp.tails", ["vss", "mirror"] * (TAIL_COPIES // 2) + ["vss"], ["nbias"] * TAIL_COPIES),
+           ("preamp.xtail", [], []))
+y = preamp.place(y, "vsub") + GAP
+
+# Power-down inverter PMOS, in its own well beside the load resistors
+inverter = Group("pmos", x=7.0)
+inverter.row(("preamp.xpd_p", ["pd_b", "vdd"], ["pd"]))
+inverter.place(resistor_bottom + length - 8.0, "vdd")
+
+# StrongARM latch
+strongarm = Group("nmos")
+SIZES["strongarm.dummy"] = (SIZES["strongarm.xinp/xinn"][0] / 2, SIZES["strongarm.xinp/xinn"][1], 1)
+SIZES["strongarm.pair"] = (2 * SIZES["strongarm.xinp/xinn"][0], SIZES["strongarm.xinp/xinn"][1], 4)
+strongarm.row(("strongarm.xtail", ["vss", "common", "vss"], ["clk", "clk"]))
+strongarm.row(("strongarm.dummy", [], []),
+              ("strongarm.pair", ["common", "inner_p", "common", "inner_n", "common"],
+               ["amp_n", "amp_n", "amp_p", "amp_p"]),
+              ("strongarm.dummy", [], []))
+strongarm.row(("strongarm.xlatch_nn/np", ["inner_p", "latch_p"], ["latch_n"]),
+              ("strongarm.xlatch_nn/np", ["latch_n", "inner_n"], ["latch_p"]))
+y = strongarm.place(y, "vsub") + GAP
+
+load = Group("pmos")
+SIZES["strongarm.resets"] = (2 * SIZES["strongarm.xreset"][0], SIZES["strongarm.xreset"][1], 2)
+SIZES["strongarm.loads"] = (2 * SIZES["strongarm.xlatch_pn/pp"][0], SIZES["strongarm.xlatch_pn/pp"][1], 2)
+load.row(("strongarm.resets", ["inner_p", "vdd", "latch_p"], ["clk", "clk"]),
+         ("strongarm.loads", ["latch_p", "vdd", "latch_n"], ["latch_n", "latch_p"]),
+         ("strongarm.resets", ["latch_n", "vdd", "inner_n"], ["clk", "clk"]))
+y = load.place(y, "vdd") + GAP
+
+# SR latch
+# The reset half, driven by latch_p, is on the left, and the set half on the right.
+latch_n = Group("nmos")
+latch_n.row(("srlatch.xq_n/xqb_n", ["comp", "vss"], ["reset_node"]),
+            ("srlatch.xset_n/xreset_n", ["vss", "reset_stack"], ["latch_p"]),
+            ("srlatch.xset_hold/xreset_hold", ["reset_stack", "reset_node"], ["set_node"]),
+            ("srlatch.xset_hold/xreset_hold", ["set_node", "set_stack"], ["reset_node"]),
+            ("srlatch.xset_n/xreset_n", ["set_stack", "vss"], ["latch_n"]),
+            ("srlatch.xq_n/xqb_n", ["vss", "compb"], ["set_node"]))
+y = latch_n.place(y, "vsub") + GAP
+
+latch_p = Group("pmos")
+latch_p.row(("srlatch.xq_p/xqb_p", ["comp", "vdd"], ["reset_node"]),
+            ("srlatch.xset_keep/xreset_keep", ["vdd", "reset_node"], ["set_node"]),
+            ("srlatch.xset_p/xreset_p", ["reset_node", "vdd"], ["latch_p"]),
+            ("srlatch.xset_p/xreset_p", ["vdd", "set_node"], ["latch_n"]),
+            ("srlatch.xset_keep/xreset_keep", ["set_node", "vdd"], ["reset_node"]),
+            ("srlatch.xq_p/xqb_p", ["vdd", "compb"], ["set_node"]))
+latch_p.place(y, "vdd")
+
+# Trunks
+# Each pair of trunks sits mirrored about x = 0. Ranges keep a net's trunk to the part of the core it serves.
+preamp_range = (preamp.outline[1], preamp.outline[3])
+strongarm_range = (strongarm.outline[1], load.outline[3])
+for net, x in (("amp_n", -0.8), ("amp_p", 0.8)):
+    trunk(net, x)
+trunk("tail", 0.0, y_range=preamp_range)
+trunk("mirror", 1.8, y_range=preamp_range)
+trunk("inp", -2.4, y_range=preamp_range)
+trunk("inn", 2.4, y_range=preamp_range)
+trunk("pd_b", 3.6)
+trunk("pd", 4.2)
+trunk("common", 0.0, y_range=strongarm_range)
+trunk("clk", -3.6)
+trunk("inner_p", -2.4, y_range=strongarm_range)
+trunk("inner_n", 2.4, y_range=strongarm_range)
+trunk("latch_p", -1.2)
+trunk("latch_n", 1.2)
+trunk("reset_node", -2.0)
+trunk("set_node", 2.0)
+trunk("comp", -3.0)
+trunk("compb", 3.0)
+
+# Rails and ports
+# vsub, vss and vdd run as trunks down both sides of the core, and the signal ports leave on Metal2 at the sides.
+edge = max(-preamp.outline[0], preamp.outline[2], inverter.outline[2]) + 0.8
+for index, net in enumerate(("vsub", "vss", "vdd")):
+    for side in (-1, 1):
+        trunk(net, side * (edge + TRACK * index))
+    rail_x, rail_bottom = trunks[-2][1:3]
+    top.shapes(LAYER["m3.text"]).insert(db.DText(net, db.DTrans(db.DVector(rail_x, rail_bottom))))
+
+port_x = edge + 3 * TRACK
+ports = {"inp": -1, "inn": 1, "nbias": -1, "pd": 1, "clk": -1, "comp": -1, "compb": 1}
+for net, side in ports.items():
+    first = min((t for t in tracks if t[0] == net), key=lambda t: t[1])
+    if side < 0:
+        first[2] = -port_x
+    else:
+        first[3] = port_x
+    top.shapes(LAYER["m2.text"]).insert(db.DText(net, db.DTrans(db.DVector(side * (port_x - 0.15), first[1]))))
+
+for net, y, x0, x1 in tracks:
+    box("m2", x0, y - 0.15, x1, y + 0.15)
+
+output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/kirs_comparator.gds"
+os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
+layout.write(output)
