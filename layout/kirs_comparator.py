@@ -81,21 +81,37 @@ def gate_contact(x, y, length):
 
 
 # Wiring
-# Every net runs on horizontal Metal2 tracks, one level per net in each channel, and rows or groups are joined by
-# vertical Metal3 trunks placed by hand below.
+# Every net runs on horizontal Metal2 tracks in the channels below and above each row, and rows and groups are
+# joined by vertical Metal3 trunks placed by hand, mirrored about x = 0. Two nets share a track level where
+# their spans clear each other, so the two halves of a differential pair can lie on one level.
+RAILS = ("vsub", "vss", "vdd")
+PORTS = {"inp": -1, "inn": 1, "nbias": -1, "pd": 1, "clk": -1, "comp": -1, "compb": 1}
+TRUNKS = [  # net, x, group that bounds the trunk (None: every track of the net)
+    ("amp_n", -0.8, None), ("amp_p", 0.8, None),
+    ("tail", 0.0, None), ("mirror", 0.0, None),
+    ("inp", -2.4, None), ("inn", 2.4, None),
+    ("pd_b", -3.6, "preamp"), ("pd_b", 3.6, None), ("pd", 4.2, None),
+    ("common", 0.0, None), ("clk", -3.6, None), ("clk", 3.6, None),
+    ("inner_p", -2.4, None), ("inner_n", 2.4, None),
+    ("latch_p", -1.2, None), ("latch_n", 1.2, None),
+    ("reset_node", -2.0, None), ("set_node", 2.0, None),
+    ("comp", -3.0, None), ("compb", 3.0, None),
+]
 tracks = []  # [net, y, x0, x1]
 trunks = []  # (net, x, y0, y1)
+port_tracks = {}
 
 
 def track(net, y, x0, x1):
     tracks.append([net, y, min(x0, x1), max(x0, x1)])
+    return tracks[-1]
 
 
 def trunk(net, x, y_range=None):
-    """Joins the tracks of net within y_range at x, stretching each track to reach it."""
+    """Joins the tracks of net within y_range at x."""
     joined = [t for t in tracks if t[0] == net and (y_range is None or y_range[0] <= t[1] <= y_range[1])]
     for t in joined:
-        t[2], t[3] = min(t[2], x - 0.3), max(t[3], x + 0.3)
+        t[2], t[3] = min(t[2], x - 0.15), max(t[3], x + 0.15)
         square("via2", x, t[1], 0.19)
     y0, y1 = min(t[1] for t in joined), max(t[1] for t in joined)
     if y1 - y0 < 0.5:
@@ -106,59 +122,103 @@ def trunk(net, x, y_range=None):
     box("m3", x - 0.15, y0 - 0.15, x + 0.15, y1 + 0.15)
 
 
+def levels(spans):
+    """Puts each net on the lowest level that its span clears, and returns the levels and their count."""
+    taken, level = [], {}
+    for net, (x0, x1) in spans.items():
+        for index, used in enumerate(taken):
+            if all(x1 + 0.25 < a or b + 0.25 < x0 for a, b in used):
+                break
+        else:
+            index = len(taken)
+            taken.append([])
+        taken[index].append((x0, x1))
+        level[net] = index
+    return level, len(taken)
+
+
 class Group:
     """Rows of transistors of one kind inside one guard ring."""
 
-    def __init__(self, kind, x=0.0):
-        self.kind, self.x = kind, x
+    def __init__(self, kind, name, x=0.0):
+        self.kind, self.name, self.x = kind, name, x
         self.rows, self.dummy_bars, self.left, self.right = [], [], float("inf"), -float("inf")
 
-    def row(self, *devices):
-        """A device is (size key, strip nets, gate nets), strips from left to right; no nets marks a dummy."""
-        self.rows.append(devices)
+    def row(self, *devices, gate_order=()):
+        """A device is (size key, strip nets, gate nets), strips from left to right; no nets marks a dummy.
+        gate_order lists gate nets to be given track levels first, in that order."""
+        self.rows.append((devices, gate_order))
+
+    def spans(self, pins):
+        """Extent of each net's track in one channel, with its trunks, and open to the side for rails and ports."""
+        result = {}
+        for net, xs in pins.items():
+            xs = xs + [x for n, x, group in TRUNKS if n == net and group in (None, self.name)]
+            x0, x1 = min(xs) - 0.15, max(xs) + 0.15
+            if x1 - x0 < 0.5:
+                x0, x1 = (x0 + x1) / 2 - 0.25, (x0 + x1) / 2 + 0.25
+            if net in RAILS:
+                x0, x1 = -float("inf"), float("inf")
+            if net in PORTS and net not in port_tracks:
+                x0, x1 = (-float("inf"), x1) if PORTS[net] < 0 else (x0, float("inf"))
+            result[net] = (x0, x1)
+        return result
 
     def build(self, y):
         self.bottom = y
-        for devices in self.rows:
-            cells = []
+        for devices, gate_order in self.rows:
+            cells, x = [], self.x
             for key, strips, gates in devices:
                 w, l, ng = SIZES[key]
                 finger = w / ng
                 cell = pcell(self.kind, {"w": f"{w:.3f}u", "l": f"{l}u", "ng": ng})
-                cells.append((cell, strips, gates, finger, l))
-            widths = [shapes_of(cell, "activ")[0].width() for cell, *_ in cells]
+                strip_x = [b.center().x for b in shapes_of(cell, "m1") if b.height() > finger - 0.01]
+                gate_x = [b.center().x for b in shapes_of(cell, "poly")]
+                cells.append([cell, strips, gates, finger, l, x, strip_x, gate_x])
+                x += shapes_of(cell, "activ")[0].width() + 0.5
+            shift = self.x - (x - 0.5 + self.x) / 2
+            for cell in cells:
+                cell[5] += shift
+                cell[6] = [cell[5] + sx for sx in cell[6]]
+                cell[7] = [cell[5] + gx for gx in cell[7]]
+            self.left, self.right = min(self.left, cells[0][5]), max(self.right, x - 0.5 + shift)
             height = max(c[3] for c in cells)
-            source_nets = list(dict.fromkeys(n for c in cells for n in c[1]))
-            gate_nets = list(dict.fromkeys(n for c in cells for n in c[2]))
-            base = y + 0.25 + TRACK * (len(source_nets) - 1) + 0.45
-            source_y = {n: base - 0.45 - TRACK * i for i, n in enumerate(source_nets)}
-            gate_y = {n: base + height + 0.85 + TRACK * i for i, n in enumerate(gate_nets)}
-            pins = {}
-            x = self.x - (sum(widths) + 0.5 * (len(cells) - 1)) / 2
-            self.left = min(self.left, x)
-            for (cell, strips, gates, finger, l), width in zip(cells, widths):
+
+            source_pins, gate_pins = {}, {net: [] for net in gate_order}
+            for cell, strips, gates, finger, l, x, strip_x, gate_x in cells:
+                for net, sx in zip(strips, strip_x):
+                    source_pins.setdefault(net, []).append(sx)
+                for net, gx in zip(gates, gate_x):
+                    gate_pins.setdefault(net, []).append(gx)
+            source_spans, gate_spans = self.spans(source_pins), self.spans(gate_pins)
+            source_level, source_count = levels(source_spans)
+            gate_level, _ = levels(gate_spans)
+            base = y + 0.25 + TRACK * (source_count - 1) + 0.45
+            source_y = {n: base - 0.45 - TRACK * i for n, i in source_level.items()}
+            gate_y = {n: base + height + 0.85 + TRACK * i for n, i in gate_level.items()}
+
+            for cell, strips, gates, finger, l, x, strip_x, gate_x in cells:
                 instance(cell, x, base)
-                strip_x = [x + b.center().x for b in shapes_of(cell, "m1") if b.height() > finger - 0.01]
-                gate_x = [x + b.center().x for b in shapes_of(cell, "poly")]
                 contact_y = base + finger + 0.32
                 if not strips:
                     self.dummy(strip_x, gate_x, base + finger, contact_y, l)
                 for net, sx in zip(strips, strip_x):
                     box("m1", sx - 0.08, base, sx + 0.08, source_y[net])
                     via1(sx, source_y[net])
-                    pins.setdefault((net, source_y[net]), []).append(sx)
                 for net, gx in zip(gates, gate_x):
                     gate_contact(gx, contact_y, l)
                     box("m1", gx - 0.08, contact_y, gx + 0.08, gate_y[net])
                     via1(gx, gate_y[net])
-                    pins.setdefault((net, gate_y[net]), []).append(gx)
-                x += width + 0.5
-            self.right = max(self.right, x - 0.5)
             if self.kind == "pmos":
                 # one implant over the row, because the PCells' own pSD would leave gaps under pSD.b
-                box("psd", self.x - (x - 0.5 - self.x) - 0.18, base - 0.3, x - 0.5 + 0.18, base + height + 0.3)
-            for (net, ty), xs in pins.items():
-                track(net, ty, min(xs) - 0.3, max(xs) + 0.3)
+                box("psd", self.left - 0.18, base - 0.3, self.right + 0.18, base + height + 0.3)
+            for spans, pins, ys in ((source_spans, source_pins, source_y), (gate_spans, gate_pins, gate_y)):
+                for net, (x0, x1) in spans.items():
+                    x0 = min(pins[net]) - 0.15 if x0 == -float("inf") else x0
+                    x1 = max(pins[net]) + 0.15 if x1 == float("inf") else x1
+                    placed = track(net, ys[net], x0, x1)
+                    if net in PORTS and net not in port_tracks:
+                        port_tracks[net] = placed
             y = (max(gate_y.values()) if gate_y else base + height) + 0.35
         self.top = y
         return y
@@ -240,7 +300,7 @@ y = resistor_bottom + length + 1.3 + RING + GAP
 # Preamplifier
 # The input pair is a cross-quad with a dummy at each row end, so the two devices share one centroid and each
 # half of the pair is the mirror image of the other.
-preamp = Group("nmos")
+preamp = Group("nmos", "preamp")
 half = SIZES["preamp.xinp/xinn"]
 SIZES["preamp.quad"] = (2 * half[0] / half[2], half[1], 2)
 SIZES["preamp.dummy"] = (half[0] / half[2], half[1], 1)
@@ -250,7 +310,7 @@ preamp.row(("preamp.dummy", [], []),
 preamp.row(("preamp.dummy", [], []),
            ("preamp.quad", ["amp_p", "tail", "amp_n"], ["inn", "inp"]),
            ("preamp.dummy", [], []))
-preamp.row(("preamp.xswitch", ["tail", "mirror", "tail"], ["pd_b", "pd_b"]),
+preamp.row(("preamp.xswitch", ["mirror", "tail", "mirror"], ["pd_b", "pd_b"]),
            ("preamp.xpd_n", ["pd_b", "vss"], ["pd"]))
 SIZES["preamp.tails"] = (TAIL_COPIES * SIZES["preamp.xtail"][0], SIZES["preamp.xtail"][1], TAIL_COPIES)
 preamp.row(("preamp.xtail", [], []),
@@ -259,12 +319,12 @@ preamp.row(("preamp.xtail", [], []),
 y = preamp.place(y, "vsub") + GAP
 
 # Power-down inverter PMOS, in its own well beside the load resistors
-inverter = Group("pmos", x=7.0)
+inverter = Group("pmos", "inverter", x=7.0)
 inverter.row(("preamp.xpd_p", ["pd_b", "vdd"], ["pd"]))
 inverter.place(resistor_bottom + length - 8.0, "vdd")
 
 # StrongARM latch
-strongarm = Group("nmos")
+strongarm = Group("nmos", "strongarm")
 SIZES["strongarm.dummy"] = (SIZES["strongarm.xinp/xinn"][0] / 2, SIZES["strongarm.xinp/xinn"][1], 1)
 SIZES["strongarm.pair"] = (2 * SIZES["strongarm.xinp/xinn"][0], SIZES["strongarm.xinp/xinn"][1], 4)
 strongarm.row(("strongarm.xtail", ["vss", "common", "vss"], ["clk", "clk"]))
@@ -276,17 +336,19 @@ strongarm.row(("strongarm.xlatch_nn/np", ["inner_p", "latch_p"], ["latch_n"]),
               ("strongarm.xlatch_nn/np", ["latch_n", "inner_n"], ["latch_p"]))
 y = strongarm.place(y, "vsub") + GAP
 
-load = Group("pmos")
+load = Group("pmos", "load")
 SIZES["strongarm.resets"] = (2 * SIZES["strongarm.xreset"][0], SIZES["strongarm.xreset"][1], 2)
 SIZES["strongarm.loads"] = (2 * SIZES["strongarm.xlatch_pn/pp"][0], SIZES["strongarm.xlatch_pn/pp"][1], 2)
+# The clock track lies between the two crossing output tracks, so it couples to both alike.
 load.row(("strongarm.resets", ["inner_p", "vdd", "latch_p"], ["clk", "clk"]),
          ("strongarm.loads", ["latch_p", "vdd", "latch_n"], ["latch_n", "latch_p"]),
-         ("strongarm.resets", ["latch_n", "vdd", "inner_n"], ["clk", "clk"]))
+         ("strongarm.resets", ["latch_n", "vdd", "inner_n"], ["clk", "clk"]),
+         gate_order=("latch_n", "clk", "latch_p"))
 y = load.place(y, "vdd") + GAP
 
 # SR latch
 # The reset half, driven by latch_p, is on the left, and the set half on the right.
-latch_n = Group("nmos")
+latch_n = Group("nmos", "latch_n")
 latch_n.row(("srlatch.xq_n/xqb_n", ["comp", "vss"], ["reset_node"]),
             ("srlatch.xset_n/xreset_n", ["vss", "reset_stack"], ["latch_p"]),
             ("srlatch.xset_hold/xreset_hold", ["reset_stack", "reset_node"], ["set_node"]),
@@ -295,7 +357,7 @@ latch_n.row(("srlatch.xq_n/xqb_n", ["comp", "vss"], ["reset_node"]),
             ("srlatch.xq_n/xqb_n", ["vss", "compb"], ["set_node"]))
 y = latch_n.place(y, "vsub") + GAP
 
-latch_p = Group("pmos")
+latch_p = Group("pmos", "latch_p")
 latch_p.row(("srlatch.xq_p/xqb_p", ["comp", "vdd"], ["reset_node"]),
             ("srlatch.xset_keep/xreset_keep", ["vdd", "reset_node"], ["set_node"]),
             ("srlatch.xset_p/xreset_p", ["reset_node", "vdd"], ["latch_p"]),
@@ -304,47 +366,30 @@ latch_p.row(("srlatch.xq_p/xqb_p", ["comp", "vdd"], ["reset_node"]),
             ("srlatch.xq_p/xqb_p", ["vdd", "compb"], ["set_node"]))
 latch_p.place(y, "vdd")
 
-# Trunks
-# Each pair of trunks sits mirrored about x = 0. Ranges keep a net's trunk to the part of the core it serves.
-preamp_range = (preamp.outline[1], preamp.outline[3])
-strongarm_range = (strongarm.outline[1], load.outline[3])
-for net, x in (("amp_n", -0.8), ("amp_p", 0.8)):
-    trunk(net, x)
-trunk("tail", 0.0, y_range=preamp_range)
-trunk("mirror", 1.8, y_range=preamp_range)
-trunk("inp", -2.4, y_range=preamp_range)
-trunk("inn", 2.4, y_range=preamp_range)
-trunk("pd_b", 3.6)
-trunk("pd", 4.2)
-trunk("common", 0.0, y_range=strongarm_range)
-trunk("clk", -3.6)
-trunk("inner_p", -2.4, y_range=strongarm_range)
-trunk("inner_n", 2.4, y_range=strongarm_range)
-trunk("latch_p", -1.2)
-trunk("latch_n", 1.2)
-trunk("reset_node", -2.0)
-trunk("set_node", 2.0)
-trunk("comp", -3.0)
-trunk("compb", 3.0)
-
-# Rails and ports
+# Trunks, rails and ports
 # vsub, vss and vdd run as trunks down both sides of the core, and the signal ports leave on Metal2 at the sides.
+for net, x, group in TRUNKS:
+    outline = {"preamp": preamp.outline}.get(group)
+    trunk(net, x, y_range=outline and (outline[1], outline[3]))
+
 edge = max(-preamp.outline[0], preamp.outline[2], inverter.outline[2]) + 0.8
-for index, net in enumerate(("vsub", "vss", "vdd")):
+for index, net in enumerate(RAILS):
     for side in (-1, 1):
+        for t in tracks:
+            if t[0] == net:
+                t[2], t[3] = min(t[2], -edge - TRACK * index - 0.15), max(t[3], edge + TRACK * index + 0.15)
         trunk(net, side * (edge + TRACK * index))
     rail_x, rail_bottom = trunks[-2][1:3]
     top.shapes(LAYER["m3.text"]).insert(db.DText(net, db.DTrans(db.DVector(rail_x, rail_bottom))))
 
 port_x = edge + 3 * TRACK
-ports = {"inp": -1, "inn": 1, "nbias": -1, "pd": 1, "clk": -1, "comp": -1, "compb": 1}
-for net, side in ports.items():
-    first = min((t for t in tracks if t[0] == net), key=lambda t: t[1])
+for net, side in PORTS.items():
+    port = port_tracks[net]
     if side < 0:
-        first[2] = -port_x
+        port[2] = -port_x
     else:
-        first[3] = port_x
-    top.shapes(LAYER["m2.text"]).insert(db.DText(net, db.DTrans(db.DVector(side * (port_x - 0.15), first[1]))))
+        port[3] = port_x
+    top.shapes(LAYER["m2.text"]).insert(db.DText(net, db.DTrans(db.DVector(side * (port_x - 0.15), port[1]))))
 
 for net, y, x0, x1 in tracks:
     box("m2", x0, y - 0.15, x1, y + 0.15)
