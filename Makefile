@@ -7,9 +7,9 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all logic cdac convert test signoff clean
+.PHONY: all logic cdac layout layout-png convert test signoff clean
 
-all: logic cdac
+all: logic cdac layout
 
 logic: build/sar/kirs_sar_cosim.vvp
 
@@ -23,6 +23,16 @@ spice/kirs_cdac.sp: spice/gen_cdac.py
 	python3 spice/gen_cdac.py > $@.tmp
 	mv $@.tmp $@
 
+# The comparator core is drawn from IHP's PCells by a klayout.db script
+layout: build/gds/kirs_comparator.gds
+
+build/gds/kirs_comparator.gds: layout/kirs_comparator.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/kirs_comparator.py $@
+
+layout-png: build/gds/kirs_comparator.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/kirs_comparator.png
+
 convert: all
 	$(SIGNOFF) sim signoff/kirs.toml convert --corner typical -j 2
 
@@ -35,7 +45,9 @@ test: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests
 
 signoff: all
-	$(SIGNOFF) run signoff/kirs.toml -j $(JOBS)
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
+	done
 
 clean:
 	rm -rf build
