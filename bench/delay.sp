@@ -1,6 +1,7 @@
 * KIRS comparator decision delay at 1 mV overdrive
 .include substrate.sp
 .include ../spice/kirs_comparator.sp
+.include ../spice/kirs_bias.sp
 
 .param tbit=16.6667n tedge=2n vcm=0.65
 .param d1=0 d2=0 d3=0 d4=0 d5=0 d6=0
