@@ -28,11 +28,18 @@ rsource_p cm_source inp 1k
 rsource_n cm_source inn 1k
 xpreamp inp inn amp_p amp_n nbias pd vdd_pre vssa vsub kirs_preamp
 xlatch amp_p amp_n bclk latch_p latch_n vdda vssa vsub kirs_strongarm
+* The latch outputs carry unequal wire loads on purpose. With both inputs
+* equal (pd high, or both preamplifier inputs at vcm) an exactly balanced
+* latch sits at its metastable point, and at fast corners ngspice stopped
+* there with "timestep too small" when it finally broke away.
 xwire_lp latch_p vssa cparasitic c=3f
-xwire_ln latch_n vssa cparasitic c=3f
+xwire_ln latch_n vssa cparasitic c=4f
 
 .control
 save i(vsense_bias) i(vsense_pre) v(pd) v(vsub) v(supply_a)
+
+* A run that stops early prints no figure and fails, because the
+* averages below would still read a value from the part it finished.
 
 * The bias current is averaged over one bit-clock period before it is judged, because the clock
 * edges put short capacitive spikes of several uA on the supply pin. The average is placed at the
@@ -42,6 +49,11 @@ let tstep = 16.6667n / window
 
 * case one, release from power-down with the supply up
 tran $&tstep 4u 0 1n
+let run_end = time[length(time) - 1]
+if run_end lt 3.999u
+  echo "startup: the power-down case stopped at $&run_end s"
+  quit 1
+end
 let half = v(supply_a)[0] / 2
 meas tran release when v(pd)=$&half fall=1
 let pd_supply = i(vsense_bias) + i(vsense_pre)
@@ -75,6 +87,11 @@ alterparam ramp_end = $ramp_end
 alterparam pd_start = 0
 reset
 tran $&tstep 13u 0 1n
+let run_end = time[length(time) - 1]
+if run_end lt 12.999u
+  echo "startup: the supply-ramp case stopped at $&run_end s"
+  quit 1
+end
 meas tran vsub_max max v(vsub)
 meas tran vsub_min min v(vsub)
 let bounce_ramp = vsub_max - vsub_min
