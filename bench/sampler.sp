@@ -95,7 +95,13 @@ vpd pd 0 0
 
 .control
 save v(top_p) v(top_n) v(inp_src) v(inn_src) v(vsub)
+let run_end = 0
 tran 1n 6640n
+let run_end = time[length(time) - 1]
+if run_end lt 6639n
+  echo "sampler: the tone run stopped at $&run_end s"
+  quit 1
+end
 let top_diff = v(top_p) - v(top_n)
 let source_diff = v(inp_src) - v(inn_src)
 
@@ -124,6 +130,144 @@ echo "track_end $&track_held $&track_source $&track_error"
 meas tran vsub_pp pp v(vsub) from=10n to=6640n
 let vsub_bounce_mv = vsub_pp * 1000
 print vsub_bounce_mv
+destroy all
+
+* Device stress at full scale. The first step is raised to 0.4 V a side, so
+* each switch turns off once at 0.25 V and once at 1.05 V, where the
+* bootstrapped gate is highest.
+alterparam amp=0.4
+reset
+save vinp vinn top_p top_n sample vdda vssa
+save xsw_p.ctl_n xsw_p.on xsw_p.off xsw_p.release xsw_p.gate xsw_p.boot_top xsw_p.boot_bot xsw_p.pass_gate xsw_p.casc
+save xsw_n.ctl_n xsw_n.on xsw_n.off xsw_n.release xsw_n.gate xsw_n.boot_top xsw_n.boot_bot xsw_n.pass_gate xsw_n.casc
+let run_end = 0
+tran 1n 300n
+let run_end = time[length(time) - 1]
+if run_end lt 299.9n
+  echo "sampler: the full-scale run stopped at $&run_end s"
+  quit 1
+end
+
+* largest drain-source and gate-source voltage of any switch device
+define worse(x, y) (x gt y) * x + (x le y) * y
+define across(x, y) vecmax(abs(x - y))
+let switch_vds_max_v = 0
+let switch_vgs_max_v = 0
+foreach side p n
+  let a = v(vin{$side})
+  let b = v(top_{$side})
+  let vdd_pin = v(vdda)
+  let vss_pin = v(vssa)
+  let ctl = v(sample)
+  let ctl_n = v(xsw_{$side}.ctl_n)
+  let on = v(xsw_{$side}.on)
+  let off = v(xsw_{$side}.off)
+  let release = v(xsw_{$side}.release)
+  let gate = v(xsw_{$side}.gate)
+  let boot_top = v(xsw_{$side}.boot_top)
+  let boot_bot = v(xsw_{$side}.boot_bot)
+  let pass_gate = v(xsw_{$side}.pass_gate)
+  let casc = v(xsw_{$side}.casc)
+
+  * drain and source, then the gate against both
+  let vds = across(ctl_n, vss_pin)
+  let vgs = worse(across(ctl, vss_pin), across(ctl, ctl_n))
+  echo "switch_stress {$side} xmn1 $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(ctl_n, vdd_pin)
+  let vgs = worse(across(ctl, vdd_pin), across(ctl, ctl_n))
+  echo "switch_stress {$side} xmp1 $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(on, vss_pin)
+  let vgs = worse(across(ctl_n, vss_pin), across(ctl_n, on))
+  echo "switch_stress {$side} xmn2 $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(on, vdd_pin)
+  let vgs = worse(across(ctl_n, vdd_pin), across(ctl_n, on))
+  echo "switch_stress {$side} xmp2 $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(off, vss_pin)
+  let vgs = worse(across(on, vss_pin), across(on, off))
+  echo "switch_stress {$side} xmn3 $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(off, vdd_pin)
+  let vgs = worse(across(on, vdd_pin), across(on, off))
+  echo "switch_stress {$side} xmp3 $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(release, vss_pin)
+  let vgs = worse(across(on, vss_pin), across(on, release))
+  echo "switch_stress {$side} xmn4 $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(release, vdd_pin)
+  let vgs = worse(across(on, vdd_pin), across(on, release))
+  echo "switch_stress {$side} xmp4 $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(b, a)
+  let vgs = worse(across(gate, a), across(gate, b))
+  echo "switch_stress {$side} xmn $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(b, a)
+  let vgs = worse(across(off, a), across(off, b))
+  echo "switch_stress {$side} xmp $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(boot_top, vdd_pin)
+  let vgs = worse(across(gate, vdd_pin), across(gate, boot_top))
+  echo "switch_stress {$side} xmcharge $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(boot_bot, vss_pin)
+  let vgs = worse(across(release, vss_pin), across(release, boot_bot))
+  echo "switch_stress {$side} xmreset $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(boot_bot, a)
+  let vgs = worse(across(gate, a), across(gate, boot_bot))
+  echo "switch_stress {$side} xmfollow $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(gate, boot_top)
+  let vgs = worse(across(pass_gate, boot_top), across(pass_gate, gate))
+  echo "switch_stress {$side} xmboost $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(pass_gate, boot_bot)
+  let vgs = worse(across(on, boot_bot), across(on, pass_gate))
+  echo "switch_stress {$side} xmstart $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(pass_gate, boot_bot)
+  let vgs = worse(across(gate, boot_bot), across(gate, pass_gate))
+  echo "switch_stress {$side} xmtrack $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(pass_gate, vdd_pin)
+  let vgs = worse(across(on, vdd_pin), across(on, pass_gate))
+  echo "switch_stress {$side} xmhold $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(gate, casc)
+  let vgs = worse(across(vdd_pin, casc), across(vdd_pin, gate))
+  echo "switch_stress {$side} xmcasc $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+  let vds = across(casc, vss_pin)
+  let vgs = worse(across(off, vss_pin), across(off, casc))
+  echo "switch_stress {$side} xmoff $&vds $&vgs"
+  let switch_vds_max_v = worse(switch_vds_max_v, vds)
+  let switch_vgs_max_v = worse(switch_vgs_max_v, vgs)
+end
+echo "switch_vds_max_v = $&switch_vds_max_v"
+echo "switch_vgs_max_v = $&switch_vgs_max_v"
 .endc
 
 .end
