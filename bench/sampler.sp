@@ -1,5 +1,6 @@
 KIRS sampler testbench: switches, arrays and a near-Nyquist tone
 .include substrate.sp
+.include ../spice/kirs_comparator.sp
 
 * conversion timing, 12 bit-clock cycles of 16.667 ns at 5 MS/s
 .param tbit={200n/12}
@@ -86,7 +87,7 @@ xdac_n top_n na9 na8 na7 na6 na5 na4 na3 na2 na1 nb9 nb8 nb7 nb6 nb5 nb4 nb3 nb2
 
 * comparator input stage on both top plates, with its bias
 xbias pd nbias vdda vssa vsub kirs_bias
-xpre top_p top_n pre_outp pre_outn nbias pd vdda vssa vsub kirs_preamp
+xcomp top_p top_n vssa nbias pd comp compb vdda vssa vsub kirs_comparator
 vpd pd 0 0
 
 * The top plates float at the operating point while the switches are open,

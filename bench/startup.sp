@@ -1,5 +1,6 @@
 * KIRS bias start-up after power-down and after a supply ramp
 .include substrate.sp
+.include ../spice/kirs_comparator.sp
 
 .param tbit=16.6667n vcm=0.65
 .param supply_start={vdd} ramp_end=10n pd_start={vdd} pd_release=1u
@@ -9,7 +10,7 @@ vsa supply_a 0 pwl(0 {supply_start} {ramp_end} {vdd})
 vsd supply_d 0 pwl(0 {supply_start*vddd/vdd} {ramp_end} {vddd})
 xnet supply_a supply_d bclk vdda vssa vddd vssd vsub kirs_substrate
 
-* bit clock, also the aggressor and latch clock
+* bit clock, for the aggressor
 vclk clk_source 0 pulse(0 {vdd} 5n 100p 100p {tbit/2-100p} {tbit})
 rclk clk_source bclk 50
 
@@ -21,19 +22,14 @@ rpd pd_source pd 50
 vsense_bias vdda vdd_bias 0
 vsense_pre vdda vdd_pre 0
 
-* bias and its load, the preamplifier with the latch behind it
+* bias and its load, the comparator
 xbias pd nbias vdd_bias vssa vsub kirs_bias
 vcm cm_source 0 {vcm}
 rsource_p cm_source inp 1k
 rsource_n cm_source inn 1k
-xpreamp inp inn amp_p amp_n nbias pd vdd_pre vssa vsub kirs_preamp
-xlatch amp_p amp_n bclk latch_p latch_n vdda vssa vsub kirs_strongarm
-* The latch outputs carry unequal wire loads on purpose. With both inputs
-* equal (pd high, or both preamplifier inputs at vcm) an exactly balanced
-* latch sits at its metastable point, and at fast corners ngspice stopped
-* there with "timestep too small" when it finally broke away.
-xwire_lp latch_p vssa cparasitic c=3f
-xwire_ln latch_n vssa cparasitic c=4f
+* The comparator clock stays low, as comp_en holds it while the bias settles after power-down, so the
+* StrongARM latch sits in its reset and the bias sees the preamplifier tail as its only load.
+xcomp inp inn vssa nbias pd comp compb vdd_pre vssa vsub kirs_comparator
 
 .control
 save i(vsense_bias) i(vsense_pre) v(pd) v(vsub) v(supply_a)

@@ -70,3 +70,44 @@ sizing decks of the same models.
   with widths rounded up, give 0.44 ns.
 - **The switch was over its top-plate budget.** A 2 fF wire estimate inside kirs_tgate duplicated the routing load that
   kirs_cdac already carries, and the switch showed 15.8 fF at slow_cold. Without it the switch adds 13.9 fF.
+
+## SR latch glitch count
+
+- **An unskewed NAND latch does not glitch at 1 mV.** The delay bench now runs six decisions at 1 mV (below, three
+  above, two below) and counts every crossing of comp and compb that the sequence does not call for. We ran it on
+  the schematic with a plain NAND latch (all four NAND devices 1u/0.13u) and with the skew reversed (input PMOS
+  1.5u/0.13u, input NMOS 0.3u/0.3u), at typical, slow_cold and fast_hot. Both counted 0, with delays of 0.44, 0.81
+  and 0.33 ns for the plain latch and 0.48, 0.95 and 0.38 ns for the reversed one. The reason is that the output of
+  the StrongARM latch that stays high dips only to 0.62 to 0.65 V at typical (about 0.53 of vdd, read as the low
+  point of the larger output in the three hold windows) and for about 100 ps, which no NAND of these sizes follows.
+  The count itself was checked on a latch with its cross-coupling cut (feedback gates on vdd), where it found 8
+  crossings that the sequence does not call for. The product keeps its skewed latch as planned, although the plain
+  latch is 0.2 to 0.3 ns faster on the schematic. The circuit fault of the project is a bias resistor with a slipped
+  decimal, caught by input_noise, since the glitch count had no latch slip to catch.
+
+## Convert run settings
+
+- **xtrtol and the print step (convert, three corners, schematic comparator).** We ran the bench with the settings
+  as they are (A: `.tran 100p`, trtol cut to 1 by the XSPICE devices), with `xtrtol=7` and `.tran 1n` (B), and with
+  `xtrtol=7` and `.tran 100p` (C), each corner in its own run folder on a machine loaded with other runs. All 15
+  codes and first_code_error_lsb were identical in all nine runs. The active current agreed within 0.2 % and the
+  reference current within 1.1 %, and the power-down current at fast_hot, where its row sits, within 0.1 %. The
+  power-down current at typical and slow_cold did not agree: 0.0317, 0.0256 and 0.0243 uA at typical and 0.0168,
+  0.0155 and 0.0142 uA at slow_cold (A, B, C). These are tens of nA at corners with no limit, but they are more than
+  the 2 % that a setting must hold at every corner, so neither setting was kept. Run times were 33.5, 23 and 15.5
+  minutes a corner (A, B, C), A and B side by side on a loaded machine, C on a quieter one.
+
+## Comparator layout
+
+- **pSD spacing between PMOS PCells (DRC pSD.b).** Neighbouring PMOS PCells in a row left 0.14 um between their own
+  pSD areas, against 0.31 um. Each PMOS row now has one pSD box over the whole row.
+- **Unequal clock coupling gave a trip point of 0.77 mV (extracted, typical).** The schematic trips at 0.05 mV. The
+  extraction showed clk coupled 0.89 fF to inner_p and 0.05 fF to inner_n, because the clock trunk ran on one side,
+  and 0.45 fF to latch_n against 0.25 fF to latch_p, because of the order of the gate tracks in the StrongARM PMOS
+  row. Moving the clock trunk alone made it worse (1.69 mV). With the clock track placed between the two crossing
+  output tracks, the tail and mirror trunks on the centre line and the power-down line on both sides, the trip
+  point is 0.09 mV and the delay 0.78 ns at typical. A 0.2 fF imbalance of clock coupling is worth about 1 mV at the
+  input of this latch.
+- **The delay bench of the drawn core needs the bias.** Listing kirs_bias with no layout in the analog configuration
+  held the row to the schematic, so signoff failed it as not extracted. The delay bench now includes kirs_bias
+  itself as part of the bench, and the analog configuration lists only the drawn core.
