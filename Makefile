@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 JOBS ?= $(shell nproc)
 
-.PHONY: all logic cdac convert test signoff clean
+.PHONY: all logic cdac convert test signoff crossings clean
 
 all: logic cdac
 
@@ -27,6 +27,14 @@ test:
 
 signoff: all
 	$(SIGNOFF) run signoff/kirs.toml -j $(JOBS)
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI. The
+# figures are kept even when a row fails, so the run's status is passed on only after the copy.
+crossings: all
+	$(SIGNOFF) run crossings/kirs_crossings.toml -j 3; status=$$?; \
+	mkdir -p build/crossings; \
+	cp build/signoff/kirs_crossings/spec/table.md build/signoff/kirs_crossings/spec/values.csv build/crossings/; \
+	cat build/crossings/table.md; exit $$status
 
 clean:
 	rm -rf build
