@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all logic cdac layout layout-png convert test signoff clean
+.PHONY: all logic cdac layout layout-png convert test signoff crossings clean
 
 all: logic cdac layout
 
@@ -48,6 +48,14 @@ signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    $(SIGNOFF) run $$config -j $(JOBS) || exit 1; \
 	done
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI. The
+# figures are kept even when a row fails, so the run's status is passed on only after the copy.
+crossings: all
+	$(SIGNOFF) run crossings/kirs_crossings.toml -j 3; status=$$?; \
+	mkdir -p build/crossings; \
+	cp build/signoff/kirs_crossings/spec/table.md build/signoff/kirs_crossings/spec/values.csv build/crossings/; \
+	cat build/crossings/table.md; exit $$status
 
 clean:
 	rm -rf build
