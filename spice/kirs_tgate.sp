@@ -14,7 +14,7 @@ xmp3 off on vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd
 * at turn-on and holds boot_bot at vss while the gate charges from the
 * bootstrap capacitor, because a floating boot_bot is pulled below ground
 * there and takes pass_gate with it (1.66 V across xmhold at fast_hot).
-xmn4 release on vss vsub sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ slow fall
+xmn4 release on vss vsub sg13_lv_nmos w=0.15u l=0.26u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ slow fall
 xmp4 release on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ fast rise
 
 * switch pair, shared drains on the top plate

@@ -54,16 +54,24 @@ Rows of the project's own configuration, for the findings of the design review (
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
 | gain_error (DR1) | convert.gain_error_pct | at most 5 % | 3.27 | 2.84 | 3.69 | met (schematic) |
-| sampler_thd (DR4) | sampler.thd_db | at most -65 dB | -75.4 | -76.9 | -73.9 | met (schematic) |
+| sampler_thd (DR4) | sampler.thd_db | at most -65 dB | -74.6 | -75.2 | -74.8 | met (schematic), see below |
 | tail_margin (DR5) | noise.tail_margin_mv | at least 50 mV | 92.3 | 87.2 | 76.0 | met (schematic) |
 | sr_glitches (DR6) | delay.sr_glitches | at most 0 events | 0 | 0 | 0 | met (schematic), see below |
 | bias_ramp (DR8) | startup.ramp_current_ratio | at least 0.5 | 1.000 | 1.000 | 1.000 | met (schematic) |
+| bias_floor | startup.bias_current_ua | at least 3.3 uA | 10.12 | 6.72 | 15.18 | met (schematic), see below |
+| switch_vds | sampler.switch_vds_max_v | at most 1.5 V | 1.32 | 1.37 | 1.40 | met (schematic), see below |
+| switch_vgs | sampler.switch_vgs_max_v | at most 1.5 V | 1.27 | 1.17 | 1.37 | met (schematic), see below |
 | immunity_mismatch (S2) | immunity.decision_errors | at most 0 errors, 5 seeds | 0 | 0 | 0 | met (schematic) |
+
+The rows bias_floor, switch_vds and switch_vgs were added after that run, together with a change to kirs_tgate that
+keeps every switch device within the 1.5 V that the PDK gives for sg13_lv (doc/design_notes.md). Their figures, and
+those of sampler_thd, come from `signoff sim signoff/kirs.toml startup` and `... sampler` runs of the schematic at
+each corner on 2026-12-25. The startup runs gave the same settle_ns as the table above.
 
 Figures in brackets are measured by the same runs at corners where the specification gives no limit. The power-down
 row is judged at fast_hot alone, as the specification gives it, and the active current at typical alone. Other
-figures of the same runs: the sampler's settling error (DR3, DR9) is at most 0.0006 LSB and its distortion read just before the
-last comparator edge is -75.4, -76.9 and -73.2 dB; the preamplifier gain is 4.6, 4.3 and 4.7; the bias current is
+figures of the same runs: the sampler's settling error (DR3, DR9) is at most 0.0008 LSB and its distortion read just before the
+last comparator edge is -74.6, -75.2 and -74.2 dB (from the later sampler runs); the preamplifier gain is 4.6, 4.3 and 4.7; the bias current is
 10.1, 6.7 and 15.2 uA (typical, slow_cold, fast_hot). The sr_glitches row can't fail by construction in this first
 cut, because q and qb are buffered by inverters from opposite halves of the latch; doc/design_review.rst says so.
 

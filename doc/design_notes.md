@@ -37,6 +37,22 @@ sizing decks of the same models.
 - **The start-up kick does not start the core on slow supply ramps.** Leakage drains the kick node, but the core then
   starts by itself. On fast ramps the kick capacitor couples the node up instead. Ramps of 10 ns to 100 us all
   started, at every corner, in runs without the aggressor.
+- **A core that never starts passed both start-up rows.** Leakage then sets both currents, so the ramp ratio reads
+  about 1. The row bias_floor now holds startup.bias_current_ua at 3.3 uA or more at every corner, half of the 6.7 uA
+  that the bias draws at slow_cold (twice the 3.36 uA reference). On a copy with xstart deleted, the startup bench at
+  typical read bias_current_ua = 0.0056, settle_ns = 2997, ramp_current_ratio = 1.000 and pd_current_ua = -0.0023. The
+  core started in neither case, so bias_floor failed (bias_startup failed too, on the noise of a 6 nA current), while
+  bias_ramp still passed. With the leg in place the same bench reads 10.12, 6.72 and 15.18 uA (typical, slow_cold,
+  fast_hot).
+- **Timestep too small with a balanced latch (startup, two crossings).** ngspice stopped with "trouble with node vdda"
+  at 8.6 us of the supply-ramp case (ff, 1.32 V, -20 C) and at 0.72 us of the power-down case (ff devices with wcs
+  passives, 1.32 V, 85 C), and the deck still printed settle_ns = 3000 and ramp_current_ratio = 0 from the part that
+  had run. Both stops came 0.4 to 0.6 ns after a clock edge, with latch_p and latch_n equal to four digits for 250 ps.
+  In power-down both preamplifier outputs sit at vdd, and during the ramp both inputs sit at vcm, so the StrongARM
+  latch started from an exact balance and the solver failed where it finally broke away. latch_n now carries 4 fF of
+  wire load against 3 fF on latch_p, and both crossings run through. The three main corners gave the same settle_ns
+  (94.29, 110.95, 84.12 ns) and bias current as before. The deck now exits with an error, printing nothing, when a
+  transient ends before its stop time.
 - **Timestep too small during the supply ramp (startup, slow_cold and fast_hot).** The run stopped at a clock edge
   near the top of the ramp with the SR latch behind the StrongARM latch. The start-up bench loads the preamplifier
   with the StrongARM latch and its wires only, which is the load that the bias sees.
@@ -70,3 +86,21 @@ sizing decks of the same models.
   with widths rounded up, give 0.44 ns.
 - **The switch was over its top-plate budget.** A 2 fF wire estimate inside kirs_tgate duplicated the routing load that
   kirs_cdac already carries, and the switch showed 15.8 fF at slow_cold. Without it the switch adds 13.9 fF.
+- **xmcasc held 1.52 V at turn-off (sampler, fast_hot, 1.05 V input).** xmoff pulled casc to vss faster than xmcasc
+  could pull the boosted gate (2.08 V) down, above the 1.5 V that the PDK gives for sg13_lv devices. xmcasc is now 8u
+  against 4u for xmoff, so casc drops only as far as the discharge current needs. It now sees at most 1.24 V at
+  fast_hot and 1.37 V at slow_cold, where the cascode is weakest.
+- **boot_bot went below ground at turn-on.** The new stress case of the sampler bench (a full-scale step, 0.4 V a
+  side) showed that before xmfollow lifts boot_bot to the input, the gate charges from the floating bottom plate.
+  boot_bot reached -0.39 V at fast_hot and pulled pass_gate with it, so xmhold saw 1.66 V drain-source and xmstart
+  1.62 V gate-source. The worst device read 1.59 V at slow_cold. xmreset now has its own drive, release, which rises
+  with off but falls slowly through a 0.15u/0.26u NMOS, so boot_bot stays at vss while the gate charges. xmreset is 4u
+  wide to hold it there. The largest device voltage is now 1.32, 1.37 and 1.40 V (typical, slow_cold, fast_hot).
+- **A slow discharge drive cost 4 to 5 dB of distortion.** The first fix for xmcasc gave xmoff its own slowly rising
+  drive. It held xmcasc to 1.30 V, but thd_db fell to -70.6, -74.4 and -71.5 dB (typical, slow_cold, fast_hot). With
+  xmoff back on off and a wider cascode, typical read -75.3 dB again, so the slow turn-off was the cause. The design
+  as kept gives -74.6, -75.2 and -74.8 dB, against -75.4, -76.9 and -73.9 dB before the change.
+- **A long release pull-down spoiled the sampler's operating point at slow_cold.** With 0.15u/1u both gmin and source
+  stepping failed and the run stopped. With 0.15u/0.5u the full-scale case converged only through ngspice's transient
+  fallback, which signoff flags because a node may be left unsettled. 0.15u/0.26u converges by gmin stepping and still
+  holds boot_bot, so it was kept.
