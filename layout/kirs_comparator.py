@@ -13,7 +13,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
 # Instance -> (total width, length, fingers) in um, as in spice/kirs_preamp.sp, spice/kirs_strongarm.sp and
 # spice/kirs_srlatch.sp. A size changed here must be changed there too. Paired instances share one entry.
 SIZES = {
-    "preamp.xinp/xinn": (5.0, 0.5, 2),
+    "preamp.xinp/xinn": (8.0, 0.5, 2),
     "preamp.xload": (0.5, 42.0),
     "preamp.xswitch": (8.0, 0.13, 2),
     "preamp.xtail": (2.0, 1.0, 1),

@@ -3,12 +3,12 @@
 .subckt kirs_preamp inp inn outp outn nbias pd vdd vss vsub
 
 * input pair, 20 uA each
-xinp outn inp tail vsub sg13_lv_nmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ gm/ID 14 at 4 uA/um, 2.5 um2 for offset
-xinn outp inn tail vsub sg13_lv_nmos w=5u l=0.5u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ gm/ID 14 at 4 uA/um, 2.5 um2 for offset
+xinp outn inp tail vsub sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 2.5 uA/um, low VGS keeps the tail saturated at slow and hot
+xinn outp inn tail vsub sg13_lv_nmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 2.5 uA/um, low VGS keeps the tail saturated at slow and hot
 
 * loads
-xloadp vdd outp vsub rppd w=0.5u l=42u b=0 $ 22 kohm, gain 4.6, pole near 680 MHz
-xloadn vdd outn vsub rppd w=0.5u l=42u b=0 $ 22 kohm, gain 4.6, pole near 680 MHz
+xloadp vdd outp vsub rppd w=0.5u l=42u b=0 $ 22 kohm, gain near 5
+xloadn vdd outn vsub rppd w=0.5u l=42u b=0 $ 22 kohm, gain near 5
 
 * power-down switch
 xswitch tail pd_b mirror vsub sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ 5 mV drop, short so it leaks little when off

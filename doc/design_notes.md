@@ -75,6 +75,13 @@ sizing decks of the same models.
 - **An ideal bias hid the gain spread.** With a fixed 5 uA the preamplifier gain fell to 3.9 at fast_hot and the tail
   margin to 51 mV at slow_cold. With the constant-gm bias both have margin, so any change to kirs_bias must be
   followed by the noise bench at every corner.
+- **The tail margin fell to 41 mV at slow devices, 1.08 V and 85 C (noise, crossing, extracted core).** At 85 C the
+  constant-gm bias runs about half as much current again as at -20 C, so the pair's gate-source voltage and the
+  tail's saturation voltage both grow, while the input common mode stays at 0.65 V. The pair went from 5u to 8u
+  (0.5 um long, two fingers), in the schematic and the layout script alike. The margin is now 76.6 mV there, and 124,
+  114 and 115 mV at typical, slow_cold and fast_hot. The wider pair also raised the gain from 4.6 to 5.2 and lowered
+  the noise estimate from 0.34 to 0.29 mV at typical, and the drawn core still passed DRC and LVS, with a decision
+  delay of 0.57 to 1.35 ns.
 - **A 1 kH choke on the noise replica stopped the transient.** It is set large only for the final noise analysis.
 
 ## Sampler and DAC

@@ -1,0 +1,60 @@
+# Crossings
+
+The three corners of CI hold process, supply and temperature together: slow devices at 1.08 V and -20 C, fast
+devices at 1.32 V and 85 C. The crossings below pull them apart, and each block's shortest bench was run once at
+every one of them, outside CI, by `make crossings` (crossings/kirs_crossings.toml). The comparator is the drawn core,
+extracted with capacitance only. kirs_bias, kirs_tgate and kirs_cdac are schematics with estimated wire loads.
+
+| Crossing | Devices | Supply | Temperature | Resistors, capacitors, bipolars |
+|---|---|---|---|---|
+| slow_cold | ss | 1.08 V | -20 C | wcs |
+| fast_hot_low | ff | 1.08 V | 85 C | bcs |
+| slow_hot_low | ss | 1.08 V | 85 C | wcs |
+| fast_cold_high | ff | 1.32 V | -20 C | bcs |
+| slow_devices_fast_passives | ss | 1.08 V | -20 C | bcs |
+| fast_devices_slow_passives | ff | 1.32 V | 85 C | wcs |
+
+vddd follows vdd at every crossing, and vref is 0.8 V.
+
+## Comparator (kirs_preamp, kirs_strongarm, kirs_srlatch), delay and noise benches
+
+| Figure | Limit | slow_cold | fast_hot_low | slow_hot_low | fast_cold_high | ss, bcs | ff, wcs |
+|---|---|---|---|---|---|---|---|
+| delay_1mv_ns | at most 3 | 1.352 | 0.957 | 1.473 | 0.455 | 1.357 | 0.562 |
+| sr_glitches | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| trip_mv | | 0.010 | -0.127 | -0.049 | -0.127 | -0.010 | 0.029 |
+| noise_mv_rms | at most 0.5 | 0.272 | 0.336 | 0.339 | 0.253 | 0.280 | 0.313 |
+| preamp_gain | | 4.96 | 4.59 | 4.58 | 5.85 | 4.82 | 5.37 |
+| tail_margin_mv | at least 50 | 113.8 | 113.9 | 76.6 | 165.5 | 95.4 | 145.0 |
+
+The first pass, with an input pair of 5u/0.5u, missed the tail margin at slow devices, 1.08 V and 85 C: 41.3 mV
+against 50 (87.2 mV at slow_cold). At 85 C the constant-gm bias runs about half as much current again as at -20 C,
+so the pair's gate-source voltage and the tail's saturation voltage both grow, while the input common mode stays at
+0.65 V. The pair is now 8u/0.5u, and the table above is from that design. The case is kept as the row tail_margin of
+signoff/kirs_crossings.toml, at that crossing alone, so CI runs it. The first pass met every other row of these two
+benches, with delays of 0.46 to 1.48 ns and noise of 0.30 to 0.40 mV.
+
+## Bias (kirs_bias), startup bench
+
+| Figure | Limit | slow_cold | fast_hot_low | slow_hot_low | fast_cold_high | ss, bcs | ff, wcs |
+|---|---|---|---|---|---|---|---|
+| settle_ns | at most 1000 | 111.0 | 88.6 | 112.5 | 80.3 | 94.0 | 98.3 |
+| ramp_current_ratio | at least 0.5 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+| bias_current_ua | at least 3.3 | 6.72 | 13.74 | 9.86 | 10.61 | 8.65 | 11.80 |
+| pd_current_ua | | 0.0001 | 0.146 | 0.0099 | 0.0042 | 0.0001 | 0.163 |
+
+A first pass of this bench, with the StrongARM latch clocked behind the preamplifier, stopped with "Timestep too
+small ... trouble with node vdda" at fast_cold_high in the supply-ramp case and at the ff, wcs crossing in the
+power-down case, and still printed figures from the broken run. The bench now holds the comparator clock low, as the
+converter does while the bias settles, and prints nothing from a transient that stops early (doc/design_notes.md).
+
+## Sampling switch and array (kirs_tgate, kirs_cdac), sampler bench
+
+@SAMPLER@
+
+## Runs
+
+Comparator and bias: `signoff sim crossings/kirs_crossings.toml delay noise startup --corner NAME --out
+build/crossings_runs/NAME`, one run a crossing, on 2026-12-25, with the drawn core as in signoff/kirs.toml. Each took
+about 7 minutes, mostly the startup bench. After the pair was widened, delay and noise were run again in the same
+way. The startup bench was not run again, because its bias sees only the preamplifier's tail, which did not change.
