@@ -151,7 +151,9 @@ Review of the first cut
    * - R4
      - At fast_hot with a 1.05 V input, xmcasc of kirs_tgate held 1.53 V for 11 ps at turn-off, over the kit's 1.5 V.
      - minor
-     - The gate falls before casc does.
+     - xmcasc is twice as wide as xmoff, so casc holds while the boosted gate falls. The new full-scale case also
+       showed boot_bot pulled to -0.39 V at turn-on (1.66 V across xmhold), so xmreset has its own drive that falls
+       slowly and holds boot_bot at vss while the gate charges.
      - sampler ``switch_vds_max_v`` and ``switch_vgs_max_v`` at full-scale input (rows switch_vds, switch_vgs)
    * - R5
      - The bit-9 drivers of kirs_cdac were single 10.5 um fingers, outside the model's 0.15 to 10 um.
@@ -214,9 +216,10 @@ Plans for the drawn core
    * - P4
      - A crossing kept as a corner of kirs.toml would run every row there, convert included.
      - serious
-     - The crossings have their own configuration outside signoff/, run by ``make crossings``. Crossing cases that
-       failed and were mended are kept in a small configuration of their own with only the short benches.
-     - doc/crossings.md
+     - The crossings have their own configuration outside signoff/, run by ``make crossings``. The one case that
+       missed a row (tail_margin at slow devices, 1.08 V and 85 C) was mended by a wider input pair and is kept in
+       signoff/kirs_crossings.toml with that corner and the noise bench alone.
+     - doc/crossings.md, signoff/kirs_crossings.toml in CI
    * - P5
      - [spice] options apply to every corner, so a faster setting can't be kept at some corners only.
      - moderate
