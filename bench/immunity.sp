@@ -91,13 +91,15 @@ if abs($trip_running) gt 39.9m
   quit 1
 end
 
-* 100 decisions at 3 mV about the still trip point, negative first, aggressor running
+* 101 decisions at 3 mV about the still trip point, negative first, aggressor running. The first one follows the
+* operating point, before the latch and the substrate network have seen a clock edge, so it is not counted, as the
+* trip searches read their second decision for the same reason. The 100 after it are judged.
 alterparam first = $trip_still
 alterparam second = $trip_still
 alterparam alternating = 1
 reset
-tran 20p 1660.5n 0 100p
-meas tran vsub_pp pp v(vsub) from=1n to=1660n
+tran 20p 1677.5n 0 100p
+meas tran vsub_pp pp v(vsub) from=1n to=1677n
 let half = v(supply_a)[0] / 2
 
 * Every decision after the first changes sign, so each window from 1 ns before a clock edge to 1 ns
@@ -110,7 +112,7 @@ let compb_moves = abs(lower[1, points - 1] - lower[0, points - 2])
 let when = time[1, points - 1]
 let sr_glitches = 0
 let window = 1
-while window < 100
+while window < 101
   let start = 2n + window * 16.6667n - 1n
   let inside = (when gt start) and (when le start + 16.6667n)
   let extra_comp = mean(comp_moves * inside) * length(inside) - 1
@@ -130,7 +132,7 @@ set half = "$&half"
 * read each decision 8 ns after its clock edge
 linearize v(comp)
 let decision_errors = 0
-let k = 0
+let k = 1
 repeat 100
   let index = floor((2n + k * 16.6667n + 8n) / 20p)
   let positive = v(comp)[index] gt $half

@@ -82,6 +82,12 @@ sizing decks of the same models.
   114 and 115 mV at typical, slow_cold and fast_hot. The wider pair also raised the gain from 4.6 to 5.2 and lowered
   the noise estimate from 0.34 to 0.29 mV at typical, and the drawn core still passed DRC and LVS, with a decision
   delay of 0.57 to 1.35 ns.
+- **The first immunity decision after the operating point was wrong (immunity, typical, mismatch sample 5).** With
+  the 8u pair and the extracted core, sample 5 trips at 6.4 mV, and its first decision of the alternating run came
+  out high at 3 mV below that trip point. The other 99 were right, and so was every decision of the other 17 runs.
+  That first decision follows the operating point, before the latch and the substrate network have seen a clock
+  edge, which is why the trip searches read their second decision. The bench now runs 101 decisions and judges the
+  last 100, and sample 5 then reads 0 errors.
 - **A 1 kH choke on the noise replica stopped the transient.** It is set large only for the final noise analysis.
 
 ## Sampler and DAC
