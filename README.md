@@ -4,7 +4,9 @@ KIRS is a 10-bit, 5 MS/s fully differential SAR converter on IHP SG13G2, built f
 the sensor channels of a wearable health monitor that sits beside a busy processor and radio, and it sleeps between
 sensor bursts. Its comparator keeps its decisions while digital logic switches on the same clock edge. The defence is
 balance: both halves of the signal path are drawn and loaded alike, so supply, ground and substrate bounce arrive as
-common mode, and every testbench carries a lumped substrate network driven by 64 switching kit inverters.
+common mode, and every testbench carries a lumped substrate network driven by 64 switching kit inverters. The
+comparator core is drawn, checked and extracted, and every comparator and converter figure below comes from its
+extraction.
 
 ```
  vinp --[100 ohm]--> kirs_tgate --> top_p ==+== kirs_cdac (P) <== ctl_pa/pb[9:1]
@@ -22,25 +24,27 @@ for the whole conversion. Full scale is 0.8 V differential, and one LSB is 1.562
 
 ## Results
 
-Every figure below comes from the schematic (SPICE netlists of the blocks, no layout drawn or extracted yet), from one
-whole `signoff run signoff/kirs.toml` made by `.ci/run` on a clean clone on 2026-12-25 (signoff 1.6c, 1648 s for the
-spec check on 8 cores). The verdict of that run is SIGNOFF OPEN: every row with a bench is met, and the rows in
-signoff/pending, whose parts are not built yet, are not measured. Nothing here comes from the model or from an
-extracted layout.
+Every figure below comes from one whole `.ci/run` on a clean clone of main with shared/ beside it and an empty HOME,
+on 2026-12-25 (signoff 1.6c, 1969 s for the whole run on 8 cores, all three configurations side by side). The
+comparator is the drawn kirs_comparator, extracted with capacitance only, in every bench. kirs_bias, kirs_tgate and
+kirs_cdac are schematics with estimated wire loads, and the logic runs as RTL in d_cosim. Nothing here comes from the
+model, which is not built yet. The verdicts were SIGNOFF PASS for signoff/kirs_comparator.toml and
+signoff/kirs_crossings.toml, and SIGNOFF OPEN for signoff/kirs.toml, where every row with a bench is met and the rows
+in signoff/pending, whose parts are not built yet, are not measured.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| decision_delay | delay.delay_1mv_ns | at most 3 ns | 0.624 | 1.121 | 0.478 | met (schematic) |
-| decision_delay_stretch | delay.delay_1mv_ns | at most 1.5 ns (stretch) | 0.624 | 1.121 | 0.478 | met (schematic) |
-| offset_sigma | offset.offset_mv | sigma at most 5 mV | 3.67 (30 samples) | not run | not run | met (schematic) |
-| input_noise | noise.noise_mv_rms | at most 0.5 mV rms | 0.383 | 0.358 | 0.422 | met (schematic) |
-| immunity | immunity.decision_errors | at most 0 errors | 0 | 0 | 0 | met (schematic) |
-| function_typical | convert.wrong_codes | at most 0 codes | 0 | not run | not run | met (schematic) |
-| function_corners (DR7) | convert.wrong_codes | at most 0 codes | 0 | 0 | 0 | met (schematic) |
-| first_conversion | convert.first_code_error_lsb | at most 1 LSB | 0 | 0 | 0 | met (schematic) |
-| active_current | convert.active_current_ua | at most 350 uA | 58.4 | (39.4) | (86.3) | met (schematic) |
-| powerdown_current (DR2) | convert.powerdown_current_ua | at most 1.0 uA | (0.032) | (0.017) | 0.507 | met (schematic) |
-| bias_startup | startup.settle_ns | at most 1000 ns | 94.3 | 111.0 | 84.1 | met (schematic) |
+| decision_delay | delay.delay_1mv_ns | at most 3 ns | 0.759 | 1.352 | 0.571 | met (extracted core) |
+| decision_delay_stretch | delay.delay_1mv_ns | at most 1.5 ns (stretch) | 0.759 | 1.352 | 0.571 | met (extracted core) |
+| offset_sigma | offset.offset_mv | sigma at most 5 mV | 3.41 (30 samples) | not run | not run | met (extracted core) |
+| input_noise | noise.noise_mv_rms | at most 0.5 mV rms | 0.292 | 0.272 | 0.320 | met (extracted core), estimate from .noise |
+| immunity | immunity.decision_errors | at most 0 errors | 0 | 0 | 0 | met (extracted core) |
+| function_typical | convert.wrong_codes | at most 0 codes | 0 | not run | not run | met (extracted core) |
+| function_corners (DR7) | convert.wrong_codes | at most 0 codes | 0 | 0 | 0 | met (extracted core) |
+| first_conversion | convert.first_code_error_lsb | at most 1 LSB | 0 | 0 | 0 | met (extracted core) |
+| active_current | convert.active_current_ua | at most 350 uA | 60.2 | (40.9) | (88.6) | met (extracted core) |
+| powerdown_current (DR2) | convert.powerdown_current_ua | at most 1.0 uA | (0.044) | (0.027) | 0.535 | met (extracted core) |
+| bias_startup | startup.settle_ns | at most 1000 ns | 94.3 | 110.8 | 84.0 | met (schematic bias) |
 | sndr | model.sndr_db | at least 56 dB | | | | pending: the model is not built |
 | model_delay_agreement | model.delay_agreement_pct | at most 20 % | | | | pending: the model is not built |
 | model_dnl, model_error_rate, model_metastability_rate | model.* | stretch, no limit | | | | not measured: the model is not built |
@@ -48,36 +52,54 @@ extracted layout.
 | logic_reset | logic_reset.unknown_outputs | at most 0 | | | | pending: not built |
 | logic_slack_slow, logic_slack_fast | flow.slack_*_ns | at least 0 ns | | | | pending: the flow is not built |
 | logic_route_violations | flow.route_violations | at most 0 | | | | pending: the flow is not built |
+| core_decision_delay (kirs_comparator.toml) | delay.delay_1mv_ns | at most 3 ns | 0.764 | 1.353 | 0.570 | met (extracted core) |
 
-Rows of the project's own configuration, for the findings of the design review (doc/design_review.rst):
+Rows of the project's own, for the findings of the design review (doc/design_review.rst), the crossings
+(doc/crossings.md) and the rule script:
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| gain_error (DR1) | convert.gain_error_pct | at most 5 % | 3.27 | 2.84 | 3.69 | met (schematic) |
-| sampler_thd (DR4) | sampler.thd_db | at most -65 dB | -74.6 | -75.2 | -74.8 | met (schematic), see below |
-| tail_margin (DR5) | noise.tail_margin_mv | at least 50 mV | 92.3 | 87.2 | 76.0 | met (schematic) |
-| sr_glitches (DR6) | delay.sr_glitches | at most 0 events | 0 | 0 | 0 | met (schematic), see below |
-| bias_ramp (DR8) | startup.ramp_current_ratio | at least 0.5 | 1.000 | 1.000 | 1.000 | met (schematic) |
-| bias_floor | startup.bias_current_ua | at least 3.3 uA | 10.12 | 6.72 | 15.18 | met (schematic), see below |
-| switch_vds | sampler.switch_vds_max_v | at most 1.5 V | 1.32 | 1.37 | 1.40 | met (schematic), see below |
-| switch_vgs | sampler.switch_vgs_max_v | at most 1.5 V | 1.27 | 1.17 | 1.37 | met (schematic), see below |
-| immunity_mismatch (S2) | immunity.decision_errors | at most 0 errors, 5 seeds | 0 | 0 | 0 | met (schematic) |
-
-The rows bias_floor, switch_vds and switch_vgs were added after that run, together with a change to kirs_tgate that
-keeps every switch device within the 1.5 V that the PDK gives for sg13_lv (doc/design_notes.md). Their figures, and
-those of sampler_thd, come from `signoff sim signoff/kirs.toml startup` and `... sampler` runs of the schematic at
-each corner on 2026-12-25. The startup runs gave the same settle_ns as the table above.
+| gain_error (DR1) | convert.gain_error_pct | at most 5 % | 3.95 | 3.39 | 4.67 | met (extracted core) |
+| sampler_thd (DR4) | sampler.thd_db | at most -65 dB | -74.2 | -75.0 | -75.4 | met (extracted comparator, schematic switch and array) |
+| switch_vds (R4) | sampler.switch_vds_max_v | at most 1.5 V | 1.320 | 1.373 | 1.401 | met (schematic) |
+| switch_vgs (R4) | sampler.switch_vgs_max_v | at most 1.5 V | 1.266 | 1.174 | 1.373 | met (schematic) |
+| tail_margin (DR5) | noise.tail_margin_mv | at least 50 mV | 124.3 | 113.8 | 115.3 | met (extracted core) |
+| sr_glitches (DR6, R1) | delay.sr_glitches | at most 0 events | 0 | 0 | 0 | met (extracted core) |
+| bias_ramp (DR8) | startup.ramp_current_ratio | at least 0.5 | 1.000 | 1.000 | 1.000 | met (schematic bias) |
+| bias_floor (R3) | startup.bias_current_ua | at least 3.3 uA | 10.12 | 6.72 | 15.18 | met (schematic bias) |
+| immunity_mismatch (S2) | immunity.decision_errors | at most 0 errors, 5 seeds | 0 | 0 | 0 | met (extracted core) |
+| tail_margin (kirs_crossings.toml) | noise.tail_margin_mv | at least 50 mV | ss, 1.08 V, 85 C: 76.6 | | | met (extracted core) |
+| lu_b, wide_metal_spacing (kirs_comparator.toml) | rules.*_violations | at most 0 | 0, 0 | | | met (drawn core) |
 
 Figures in brackets are measured by the same runs at corners where the specification gives no limit. The power-down
 row is judged at fast_hot alone, as the specification gives it, and the active current at typical alone. Other
-figures of the same runs: the sampler's settling error (DR3, DR9) is at most 0.0008 LSB and its distortion read just before the
-last comparator edge is -74.6, -75.2 and -74.2 dB (from the later sampler runs); the preamplifier gain is 4.6, 4.3 and 4.7; the bias current is
-10.1, 6.7 and 15.2 uA (typical, slow_cold, fast_hot). The sr_glitches row can't fail by construction in this first
-cut, because q and qb are buffered by inverters from opposite halves of the latch; doc/design_review.rst says so.
+figures of the same runs: the reference draws 8.29, 9.01, 7.58 uA on average over the conversions, the preamplifier
+gain is 5.19, 4.96, 5.22, the bias current is 10.1, 6.7, 15.2 uA, the converter's offset is -0.09, -0.06, -0.04 LSB, the
+sampler's distortion read just before the last comparator edge is -74.1, -74.9, -74.3 dB and its settling error is at most
+0.0010 LSB (typical, slow_cold and fast_hot in that order).
 
-The convert bench took 22 to 23 minutes a corner in that run (all three corners in parallel with the other benches),
-with the logic in d_cosim, against the plan's budget of 8 minutes a corner; so the whole spec check took 27.5 minutes
-against the plan's 25. Making the convert bench faster is open work.
+The convert bench took 25 minutes a corner in that run (20 minutes alone), with the logic in d_cosim, against the
+plan's budget of 8 minutes, and it sets the time of the whole run. The faster run settings that were tried did not keep every current within 2 % at every corner, so they were not kept
+(doc/design_notes.md).
+
+## Drawn comparator core
+
+The preamplifier, the StrongARM latch and the SR latch are drawn as one cell, kirs_comparator, by
+layout/kirs_comparator.py (`make layout`, about a second). It places IHP's PCells in groups stacked along one
+vertical centre line, and every group sits in its own guard ring: a ptap ring on vsub around each NMOS group and an
+ntap ring on vdd, in NWell, around each PMOS group. vss never taps the substrate. The preamplifier's input pair is a
+cross-quad over two rows, the StrongARM pair an A A B B row, and the two rppd loads sit between dummy resistors.
+Every dummy has its gate, source and drain on vsub, so LVS drops it. The wiring is mirrored about the centre line,
+because a difference of 0.2 fF in the clock's coupling to the two latch outputs moves the trip point by about 1 mV
+(doc/design_notes.md). The cell is 23 um wide and 120 um tall.
+
+![kirs_comparator](doc/kirs_comparator.png)
+
+signoff/kirs_comparator.toml judges the cell on its own: the kit's DRC deck, LVS, a capacitance-only extraction,
+the decision delay at 1 mV on the extracted netlist at the three corners, and our own script for the latch-up rule
+LU.b and the wide-metal spacing rules (layout/rules.py). The same extraction stands in for the three schematics in
+every bench of signoff/kirs.toml, so the comparator rows, the converter rows and the start-up and sampler benches run
+on the drawn core. kirs_bias, kirs_tgate and kirs_cdac are not drawn, and stay schematics with estimated wire loads.
 
 ## Blocks
 
@@ -89,26 +111,82 @@ against the plan's 25. Making the convert bench faster is open work.
 | kirs_preamp | spice/kirs_preamp.sp | Resistively loaded NMOS preamplifier that isolates the array from kickback |
 | kirs_strongarm | spice/kirs_strongarm.sp | StrongARM latch |
 | kirs_srlatch | spice/kirs_srlatch.sp | NAND SR latch with inputs skewed low |
-| kirs_comparator | spice/kirs_comparator.sp | Preamplifier, StrongARM latch and SR latch |
+| kirs_comparator | spice/kirs_comparator.sp, layout/kirs_comparator.py | Preamplifier, StrongARM latch and SR latch, drawn as one cell |
 | kirs_adc | spice/kirs_adc.sp | The converter with its kit interface cells (clock gate, buffers) |
 | kirs_sar | rtl/kirs_sar.sv | Conversion control, run in ngspice through d_cosim (bench/kirs_sar_cosim.sv, bench/sar_cosim.inc) |
 
+## Testbenches
+
 The testbenches are plain ngspice decks in bench/, and bench/substrate.sp holds the substrate, supply and aggressor
-network. Measurements that ngspice's `meas` can't make are small Python scripts in meas/, with their tests in tests/.
+network that every one of them carries. Measurements that ngspice's `meas` can't make are small Python scripts in
+meas/ and layout/, with their tests in tests/. Times are wall-clock minutes for one run at typical, with one ngspice
+thread, in the CI run named under Results, where six runs share the machine.
+
+| Bench | Circuit and stimulus | Figures | Time a run |
+|---|---|---|---|
+| convert | kirs_adc with kirs_sar in d_cosim. Power-down entered during a sampling phase with the clock stopped, release, the 64-cycle hold, then 15 conversions: plus and minus 0.5, 1.5, 2.5 and 4.5 LSB, six large levels whose codes exercise every data bit both ways against its neighbours, and the first level again | wrong_codes, gain_error_pct, offset_lsb, first_code_error_lsb, active_current_ua, reference_current_ua, powerdown_current_ua | 25 |
+| sampler | kirs_tgate and kirs_cdac through a 100 ohm source, the comparator on the top plates, a near-Nyquist tone at -1 dBFS after a full-scale step, held samples read after the switch opens | thd_db, thd_late_db, settle_error_lsb, switch_vds_max_v, switch_vgs_max_v | 10 |
+| delay | kirs_bias and kirs_comparator, each input through 1 kohm into 2.2 pF. Trip point by bisection, then six decisions at 1 mV (below, three above, two below) | delay_1mv_ns (worse polarity), trip_mv, sr_glitches | 1.2 |
+| offset | as delay, trip point by bisection, 30 mismatch samples | offset_mv | 1 a sample |
+| noise | .noise of the preamplifier, and of one latch input device at its mid-integration bias | noise_mv_rms, preamp_noise_mv_rms, latch_noise_mv_rms, preamp_gain, tail_margin_mv | 0.05 |
+| immunity | as delay, trip point with the aggressor still and running (both searched over 40 mV either side), then a warm-up decision and 100 judged decisions at alternating 3 mV with the aggressor running | decision_errors, trip_shift_mv, sr_glitches | 2.7 |
+| startup | kirs_bias with the comparator as load and its clock held low. Release from power-down with the supply up, and a 10 us supply ramp with pd low | settle_ns, bias_current_ua, ramp_current_ratio, pd_current_ua | 4.8 |
+| rules (drawn core) | layout/rules.py on the GDS of kirs_comparator | lu_b_violations, wide_metal_violations, lu_b_nplus_areas | seconds |
+
+sr_glitches counts every crossing of comp or compb that the decision sequence does not call for, so comp moving on a
+hold, or both outputs low for a moment, counts. Every bench also prints vsub_bounce_mv, the peak-to-peak bounce of the
+substrate node that the result survived. A deck whose transient stops early, or whose trip search ends on the edge of
+its window, prints nothing and fails.
+
+## Ports
+
+kirs_adc, the converter with its kit interface cells (spice/kirs_adc.sp):
+
+| Port | Direction | Function |
+|---|---|---|
+| vinp, vinn | analog in | Differential input, 0.65 V common mode, full scale plus and minus 0.8 V differential |
+| vref | analog in | 0.8 V reference for the DAC drivers |
+| vdd, vss | supply | 1.08 to 1.32 V analog supply and its ground |
+| vsub | bias | Substrate, tied by the guard rings; NMOS bulks |
+| clk | in | 60 MHz bit clock, 12 cycles a conversion |
+| pd | in | Power-down, high to sleep; the bias, the preamplifier tail and the comparator clock are off |
+| sample | in | From kirs_sar, high while the inputs are tracked |
+| comp_en | in | From kirs_sar, gates clk into the comparator clock in cycles 2 to 11 |
+| ctl_pa[9:1], ctl_pb[9:1] | in | From kirs_sar, bottom-plate controls of the two halves of the P array |
+| ctl_na[9:1], ctl_nb[9:1] | in | From kirs_sar, the same for the N array |
+| comp | out | Comparator decision, buffered by an sg13g2_buf_1, high when vinp is above vinn at the top plates |
+
+kirs_sar, the conversion control (rtl/kirs_sar.sv, parameter HOLD_CYCLES, 64 by default):
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | Bit clock. State changes on the falling edge |
+| rst_n | in | Asynchronous reset, active low |
+| pd | in | Power-down. Clears the conversion state at once, and its release is synchronised to clk |
+| comp | in | Decision, read on the falling edges of cycles 2 to 11 |
+| sample, comp_en | out | To kirs_adc |
+| ctl_pa, ctl_pb, ctl_na, ctl_nb [9:1] | out | To kirs_adc. During sampling every a line is low and every b line high |
+| data[9:0] | out | Offset binary code, 512 just above zero, held from the end of one conversion to the end of the next |
+| valid | out | High for one cycle when data is new |
+| ready | out | High once the hold after reset or power-down has ended |
 
 ## Set-up
 
-The project needs ngspice 45, Icarus Verilog, Python 3 with pytest, the IHP SG13G2 kit under `PDK_ROOT`,
-and `signoff`, the sign-off command installed on the design machines. Only a run of `signoff run` whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in
-signoff/pending.
+The project needs ngspice 45, Icarus Verilog, Python 3, KLayout's Python module with IHP's PCells (`PYTHON_EXE`,
+/opt/eda/bin/python3 by default), the IHP SG13G2 kit under `PDK_ROOT` (/opt/pdk by default), and `signoff`, the
+sign-off command installed on the design machines. Only a run of `signoff run` whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
 
-The main job converts the fifteen levels of the convert testbench at the typical corner and prints the codes:
+The main job builds the logic, the DAC netlist and the comparator layout, then converts the fifteen levels of the
+convert testbench at the typical corner on the extracted comparator and prints the codes (about 20 minutes):
 
     make convert
 
-The tests of the measurement scripts:
+The tests of the measurement scripts, the DAC generator and the rule script, in a virtual environment that the
+command makes under build/ with pytest:
 
     make test
 
-The whole sign-off, as CI runs it, is `make signoff` (or `.ci/run`, which also installs what it uses).
+The whole sign-off, as CI runs it, is `.ci/run`, which also installs what it uses and runs the configurations side
+by side. `make signoff` runs them one after another. `make crossings` runs each block's shortest bench at the
+crossings of the specification's ranges (doc/crossings.md), and `make layout-png` draws doc/kirs_comparator.png.

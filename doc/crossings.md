@@ -50,7 +50,17 @@ converter does while the bias settles, and prints nothing from a transient that 
 
 ## Sampling switch and array (kirs_tgate, kirs_cdac), sampler bench
 
-@SAMPLER@
+| Figure | Limit | slow_cold | fast_hot_low | slow_hot_low | fast_cold_high | ss, bcs | ff, wcs |
+|---|---|---|---|---|---|---|---|
+| thd_db | at most -65 | -74.95 | -75.69 | -77.27 | -73.09 | -73.79 | -76.50 |
+| thd_late_db | | -74.90 | -72.55 | -77.25 | -72.98 | -73.73 | -75.56 |
+| settle_error_lsb | | 0.0001 | 0.0009 | 0.0003 | 0.0001 | 0.0001 | 0.0009 |
+| switch_vds_max_v | at most 1.5 | 1.373 | 1.182 | 1.316 | 1.407 | 1.332 | 1.404 |
+| switch_vgs_max_v | at most 1.5 | 1.174 | 1.146 | 1.163 | 1.384 | 1.174 | 1.377 |
+
+The switch keeps every device within 1.5 V at every crossing, with the least margin at fast devices and 1.32 V, where
+the bootstrapped gate rises highest. The slow_cold column comes from the sampler run of the whole CI run named in the
+README, which is the same corner.
 
 ## Runs
 
@@ -58,3 +68,5 @@ Comparator and bias: `signoff sim crossings/kirs_crossings.toml delay noise star
 build/crossings_runs/NAME`, one run a crossing, on 2026-12-25, with the drawn core as in signoff/kirs.toml. Each took
 about 7 minutes, mostly the startup bench. After the pair was widened, delay and noise were run again in the same
 way. The startup bench was not run again, because its bias sees only the preamplifier's tail, which did not change.
+Sampling switch and array: `signoff sim crossings/kirs_crossings.toml sampler --corner NAME --out
+build/crossings_sampler/NAME` on the final design, about 10 minutes a run with five side by side.
