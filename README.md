@@ -79,8 +79,8 @@ sampler's distortion read just before the last comparator edge is -74.1, -74.9, 
 0.0010 LSB (typical, slow_cold and fast_hot in that order).
 
 The convert bench took 25 minutes a corner in that run (20 minutes alone), with the logic in d_cosim, against the
-plan's budget of 8 minutes, and it sets the time of the whole run. The faster run settings that were tried did not keep every current within 2 % at every corner, so they were not kept
-(doc/design_notes.md).
+plan's budget of 8 minutes, and it sets the time of the whole run. The faster run settings that were tried did not
+keep every current within 2 % at every corner, so they were not kept (doc/design_notes.md).
 
 ## Drawn comparator core
 
