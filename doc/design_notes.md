@@ -127,7 +127,7 @@ sizing decks of the same models.
   1.5u/0.13u, input NMOS 0.3u/0.3u), at typical, slow_cold and fast_hot. Both counted 0, with delays of 0.44, 0.81
   and 0.33 ns for the plain latch and 0.48, 0.95 and 0.38 ns for the reversed one. The reason is that the output of
   the StrongARM latch that stays high dips only to 0.62 to 0.65 V at typical (about 0.53 of vdd, read as the low
-  point of the larger output in the three hold windows) and for about 100 ps, which no NAND of these sizes follows.
+  point of the larger output in the three hold windows), which no NAND of these sizes followed.
   The count itself was checked on a latch with its cross-coupling cut (feedback gates on vdd), where it found 8
   crossings that the sequence does not call for. The product keeps its skewed latch as planned, although the plain
   latch is 0.2 to 0.3 ns faster on the schematic. The circuit fault of the project is a bias resistor with a slipped
