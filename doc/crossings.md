@@ -2,7 +2,8 @@
 
 The three corners of CI hold process, supply and temperature together: slow devices at 1.08 V and -20 C, fast
 devices at 1.32 V and 85 C. The crossings below pull them apart, and each block's shortest bench was run once at
-every one of them, outside CI, by `make crossings` (crossings/kirs_crossings.toml). The comparator is the drawn core,
+every one of them, outside CI, from crossings/kirs_crossings.toml, by the `signoff sim` runs listed under Runs.
+`make crossings` runs the same benches at the same crossings in one `signoff run`. The comparator is the drawn core,
 extracted with capacitance only. kirs_bias, kirs_tgate and kirs_cdac are schematics with estimated wire loads.
 
 | Crossing | Devices | Supply | Temperature | Resistors, capacitors, bipolars |

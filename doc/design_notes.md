@@ -52,7 +52,7 @@ sizing decks of the same models.
   latch started from an exact balance and the solver failed where it finally broke away. A wire load of 4 fF on
   latch_n against 3 fF on latch_p let both crossings run through. The bench now places the drawn kirs_comparator and
   holds its clock low, as comp_en does while the bias settles after power-down, so the latch stays in reset and no
-  balance arises. With that bench the six crossings (doc/crossings.md) and typical ran through. The
+  balance arises. With that bench the six crossings (doc/crossings.md) and the three CI corners ran through. The
   deck also exits with an error, printing nothing, when a transient ends before its stop time.
 - **Timestep too small during the supply ramp (startup, slow_cold and fast_hot).** The run stopped at a clock edge
   near the top of the ramp with the SR latch behind the StrongARM latch. The start-up bench loads the preamplifier
