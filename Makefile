@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all logic cdac layout layout-png convert test signoff crossings clean
+.PHONY: all logic logic-bench logic-reset cdac layout layout-png convert test signoff crossings clean
 
 all: logic cdac layout
 
@@ -16,6 +16,19 @@ logic: build/sar/kirs_sar_cosim.vvp
 build/sar/kirs_sar_cosim.vvp: rtl/kirs_sar.sv bench/kirs_sar_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
+
+# The logic's own testbenches, as signoff runs them
+LOGIC_BENCH = bench/logic/kirs_sar_model.sv bench/logic/kirs_sar_harness.sv bench/logic/kirs_sar_tb.sv
+
+logic-bench: rtl/kirs_sar.sv $(LOGIC_BENCH)
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/logic.vvp $^
+	vvp -N build/logic/logic.vvp
+
+logic-reset: rtl/kirs_sar.sv bench/logic/kirs_sar_reset_tb.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/logic_reset.vvp $^
+	vvp -N build/logic/logic_reset.vvp
 
 cdac: spice/kirs_cdac.sp
 
