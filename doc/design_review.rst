@@ -96,7 +96,9 @@ Second review
      - serious
      - pd clears the conversion state asynchronously and restarts the hold count. Its release is synchronised to clk.
      - convert enters power-down during a sampling phase with the clock stopped at once, then wakes
-       (``first_code_error_lsb``, row first_conversion)
+       (``first_code_error_lsb``, row first_conversion). The logic bench asserts pd in both phases of each of
+       the 12 cycles, with the clock running and with it stopped at once, and checks the hold and the first
+       conversion after each release (``logic.failures``, row logic_bench)
    * - S2
      - Immunity without mismatch cancels the bounce almost exactly, so it passes whatever the real rejection.
      - serious

@@ -139,9 +139,9 @@ module kirs_sar_reset_case #(
 
   // programme
 
-  // The inputs are driven from an initial block, so rst_n falls as an event at time 0. A
-  // declaration initializer makes no event, and with the clock stopped the flops would stay
-  // unknown, which is a property of edge-triggered RTL in any simulator and not of the netlist.
+  // The inputs are driven from an initial block, so rst_n falls as an event at time 0. With a
+  // declaration initializer there is no such event, and with the clock stopped Icarus leaves the
+  // flops unknown. That belongs to the RTL simulation, not to the netlist.
   initial begin
     done        = 1'b0;
     timed_out   = 1'b0;

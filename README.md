@@ -48,8 +48,8 @@ in signoff/pending, whose parts are not built yet, are not measured.
 | sndr | model.sndr_db | at least 56 dB | | | | pending: the model is not built |
 | model_delay_agreement | model.delay_agreement_pct | at most 20 % | | | | pending: the model is not built |
 | model_dnl, model_error_rate, model_metastability_rate | model.* | stretch, no limit | | | | not measured: the model is not built |
-| logic_bench | logic.failures | at most 0 | | | | pending: not built |
-| logic_reset | logic_reset.unknown_outputs | at most 0 | | | | pending: not built |
+| logic_bench | logic.failures | at most 0 | | | | built after this run; 0 in `signoff sim` |
+| logic_reset | logic_reset.unknown_outputs | at most 0 | | | | built after this run; 0 in `signoff sim` |
 | logic_slack_slow, logic_slack_fast | flow.slack_*_ns | at least 0 ns | | | | pending: the flow is not built |
 | logic_route_violations | flow.route_violations | at most 0 | | | | pending: the flow is not built |
 | core_decision_delay (kirs_comparator.toml) | delay.delay_1mv_ns | at most 3 ns | 0.764 | 1.353 | 0.570 | met (extracted core) |
@@ -132,11 +132,21 @@ thread, in the CI run named under Results, where six runs share the machine.
 | immunity | as delay, trip point with the aggressor still and running (both searched over 40 mV either side), then a warm-up decision and 100 judged decisions at alternating 3 mV with the aggressor running | decision_errors, trip_shift_mv, sr_glitches | 2.7 |
 | startup | kirs_bias with the comparator as load and its clock held low. Release from power-down with the supply up, and a 10 us supply ramp with pd low | settle_ns, bias_current_ua, ramp_current_ratio, pd_current_ua | 4.8 |
 | rules (drawn core) | layout/rules.py on the GDS of kirs_comparator | lu_b_violations, wide_metal_violations, lu_b_nplus_areas | seconds |
+| logic | kirs_sar in Icarus beside its reference model, with holds of 8 and 64 cycles. Random decisions, then an ideal comparator on the DAC lines (end codes, alternating codes, random codes), then pd in both phases of every cycle with the clock running and with it stopped at once, pd again during the hold, pd pulses between two edges, rst_n in every cycle and rst_n during power-down | failures, conversions | seconds |
+| logic_reset | kirs_sar in Icarus from rst_n low at time 0, with pd low or high, comp 0, 1 or unknown, and the clock running or stopped at either level. Release, conversions, power-down with the clock running and then stopped, and power-down with the clock stopped at once | unknown_outputs | seconds |
 
 sr_glitches counts every crossing of comp or compb that the decision sequence does not call for, so comp moving on a
 hold, or both outputs low for a moment, counts. Every bench also prints vsub_bounce_mv, the peak-to-peak bounce of the
 substrate node that the result survived. A deck whose transient stops early, or whose trip search ends on the edge of
 its window, prints nothing and fails.
+
+The logic has two testbenches of its own in bench/logic/, which signoff runs as command benches. The logic bench
+compares every output of kirs_sar with a reference model in the middle of every clock phase. The model describes a
+conversion as one sequence of clock edges and shares no code with the RTL. The bench also checks that outputs move only
+on clock edges or as pd or rst_n is asserted, that nothing moves while either is held, and that ready rises at the
+HOLD_CYCLES-th falling edge after the release. Each failure prints a line starting with `fail:`. A programme that does
+not finish within its count of clock half periods fails, and the run then ends with exit status 1. The reset test
+counts every output bit that is X or Z in the middle of every phase and just after each change of pd or rst_n.
 
 ## Ports
 
@@ -186,6 +196,10 @@ The tests of the measurement scripts, the DAC generator and the rule script, in 
 command makes under build/ with pytest:
 
     make test
+
+The two logic testbenches, by hand into build/logic/:
+
+    make logic-bench logic-reset
 
 The whole sign-off, as CI runs it, is `.ci/run`, which also installs what it uses and runs the configurations side
 by side. `make signoff` runs them one after another. `make crossings` runs each block's shortest bench at the
