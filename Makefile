@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all logic cdac layout layout-png convert test signoff crossings clean
+.PHONY: all logic cdac layout layout-png convert flow test signoff crossings clean
 
 all: logic cdac layout
 
@@ -35,6 +35,21 @@ layout-png: build/gds/kirs_comparator.gds
 
 convert: all
 	$(SIGNOFF) sim signoff/kirs.toml convert --corner typical -j 2
+
+# Stock OpenROAD flow of kirs_sar, always from an empty work folder, then its figures. The flow's
+# own output goes to build/flow/run.log, because the sign-off bench reads what this target prints.
+# PYTHON_EXE is dropped for the flow, which would otherwise run its own scripts with KLayout's Python.
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK = $(CURDIR)/build/flow
+
+flow:
+	@rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	@echo "flow: kirs_sar through ORFS for ihp-sg13g2, log in build/flow/run.log"
+	@cd $(FLOW_WORK) && env -u PYTHON_EXE $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(FLOW_WORK) finish > run.log 2>&1 \
+	    || { tail -n 40 run.log >&2; echo "flow: ORFS failed" >&2; exit 1; }
+	@python3 flow/flow_report.py $(FLOW_WORK)
 
 # The tests run in their own environment, so a fresh machine needs nothing but Python.
 $(VENV)/bin/pytest:
