@@ -5,7 +5,9 @@
 .model sar_adc_bridge adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model sar_dac_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p
 + t_fall=100p)
-.model sar_cosim d_cosim (simulation="ivlng" sim_args=["$ROOT/build/sar/kirs_sar_cosim.vvp"] delay=0.4n)
+* The logic's outputs lag its clock by the clock-to-output that the flow reports at the slow library
+* with its 5 % derate, from the falling edge of clk to the latest ctl_* port (1.16 ns).
+.model sar_cosim d_cosim (simulation="ivlng" sim_args=["$ROOT/build/sar/kirs_sar_cosim.vvp"] delay=1.16n)
 
 * analog inputs to logic
 asar_in [ clk_logic rst_n pd comp ]
