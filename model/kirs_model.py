@@ -1,0 +1,427 @@
+#!/usr/bin/env python3
+"""KIRS converter model, fed by block simulations at one corner and mismatch seed."""
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "model" / "decks"
+
+# converter
+BITS = 10
+FULL_SCALE = 0.8
+LSB = 2 * FULL_SCALE / 2**BITS
+F_SAMPLE = 5e6
+T_BIT = 1 / (12 * F_SAMPLE)
+BOLTZMANN = 1.380649e-23
+
+# The logic reads comp on the falling edge of clk, and clk_comp rises about 0.3 ns after clk.
+T_RESOLVE = T_BIT / 2 - 0.3e-9
+
+# decision time t = t0 + tau ln(V_SWING / V), fitted without the 1 mV point
+V_SWING = 0.1
+FIT_OVERDRIVES = (3e-3, 10e-3, 30e-3, 100e-3)
+CHECK_OVERDRIVE = 1e-3
+
+# tone and error-rate runs
+TONE_POINTS = 16384
+TONE_CYCLES = 8191
+TONE_PHASE = 0.3
+ERROR_CONVERSIONS = 100_000
+
+
+class ModelError(Exception):
+    pass
+
+
+def amplitude(dbfs):
+    return FULL_SCALE * 10 ** (dbfs / 20)
+
+
+# ---------------------------------------------------------------- block results
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def _numbers(line, count, what, skip=1):
+    words = line.split()[skip:]
+    if len(words) != count or not all(re.fullmatch(NUMBER, word) for word in words):
+        raise ModelError(f"{what}: can't read '{line.strip()}'")
+    return [float(word) for word in words]
+
+
+def read_comparator(text):
+    """Trip point and the delays of the ten timed decisions."""
+    trips = [line for line in text.splitlines() if line.startswith("trip ")]
+    if len(trips) != 1:
+        raise ModelError(f"comparator: {len(trips)} trip lines, one expected")
+    trip = _numbers(trips[0], 1, "comparator")[0]
+    delays = {}
+    for line in text.splitlines():
+        if line.startswith("decision "):
+            size, polarity, delay = _numbers(line, 3, "comparator")
+            if not 0 < delay < T_BIT:
+                raise ModelError(f"comparator: delay {delay:g} s at {size:g} V is not a decision within the cycle")
+            delays.setdefault(round(size, 6), {})[int(polarity)] = delay
+    wanted = {round(size, 6) for size in FIT_OVERDRIVES + (CHECK_OVERDRIVE,)}
+    if set(delays) != wanted or any(set(pair) != {1, -1} for pair in delays.values()):
+        raise ModelError(f"comparator: decisions at {sorted(delays)} V, both polarities at {sorted(wanted)} V expected")
+    return {"trip_v": trip, "delays": {size: max(pair.values()) for size, pair in delays.items()}}
+
+
+def read_noise(text):
+    found = re.findall(rf"(?m)^noise_mv_rms\s*=\s*({NUMBER})\s*$", text)
+    if len(found) != 1:
+        raise ModelError(f"noise: {len(found)} noise_mv_rms lines, one expected")
+    noise = float(found[0]) * 1e-3
+    if not 0 < noise < 0.1:
+        raise ModelError(f"noise: {noise:g} V rms is no comparator noise")
+    return noise
+
+
+def read_weights(text):
+    """Transfer from vref to each top plate with one half of one bit at vref, less the dummy alone."""
+    base, halves = None, {}
+    for line in text.splitlines():
+        if line.startswith("weight none "):
+            base = _numbers(line, 3, "weights", skip=2)
+        elif line.startswith("weight "):
+            half = line.split()[1] if len(line.split()) > 1 else ""
+            if half not in ("a", "b"):
+                raise ModelError(f"weights: can't read '{line.strip()}'")
+            bit, top_p, top_n = _numbers(line, 3, "weights", skip=2)
+            halves[(half, int(bit))] = (top_p, top_n)
+    wanted = {(half, bit) for half in "ab" for bit in range(1, BITS)}
+    if base is None or set(halves) != wanted:
+        raise ModelError(f"weights: {len(halves)} of {len(wanted)} halves and {'no' if base is None else 'a'} base state")
+    dummy_p, dummy_n, unit = base
+    weight = {}
+    for (half, bit), (top_p, top_n) in halves.items():
+        for side, value, dummy in (("p", top_p, dummy_p), ("n", top_n, dummy_n)):
+            share = value - dummy
+            nominal = 2 ** (bit - 1) / 2**BITS
+            if not 0.5 * nominal < share < 1.5 * nominal:
+                raise ModelError(f"weights: half {side}{half}{bit} holds {share:g} of the top plate, nominal {nominal:g}")
+            weight[f"{side}{half}{bit}"] = share
+    if not 1e-16 < unit < 1e-14:
+        raise ModelError(f"weights: unit capacitor of {unit:g} F")
+    return {"weight": weight, "dummy_p": dummy_p, "dummy_n": dummy_n, "unit_f": unit}
+
+
+def read_sampling(text):
+    points = [_numbers(line, 2, "sampling") for line in text.splitlines() if line.startswith("held ")]
+    if len(points) < 8:
+        raise ModelError(f"sampling: {len(points)} held samples, at least 8 expected")
+    return points
+
+
+# ---------------------------------------------------------------- parameters
+
+
+def fit_delay(delays):
+    """t0 and tau of t = t0 + tau ln(V_SWING / V) over the fitted overdrives."""
+    x = np.array([math.log(V_SWING / size) for size in FIT_OVERDRIVES])
+    y = np.array([delays[round(size, 6)] for size in FIT_OVERDRIVES])
+    tau, t0 = np.polyfit(x, y, 1)
+    if tau <= 0:
+        raise ModelError(f"comparator: the delay falls as the overdrive falls (tau {tau:g} s)")
+    return t0, tau
+
+
+def sampling_basis(level, slope):
+    """Terms of the sampling error polynomial, in level (V) and slope (V/us)."""
+    level, slope = np.asarray(level, float), np.asarray(slope, float) * 1e-6
+    return np.stack([np.ones_like(level), level, level**2, level**3, slope, slope * level, slope * level**2], -1)
+
+
+def fit_sampling(points, tone_amplitude, frequency):
+    """Held sample minus the tone at the sampling instant, fitted against level and slope."""
+    phase = np.array([point[0] for point in points])
+    held = np.array([point[1] for point in points])
+    level = tone_amplitude * np.sin(phase)
+    slope = tone_amplitude * 2 * math.pi * frequency * np.cos(phase)
+    coefficients, *_ = np.linalg.lstsq(sampling_basis(level, slope), held - level, rcond=None)
+    residual = held - level - sampling_basis(level, slope) @ coefficients
+    return coefficients.tolist(), float(np.sqrt(np.mean(residual**2)))
+
+
+def parameters(comparator, noise, weights, sampling, vref, temp_c):
+    t0, tau = fit_delay(comparator["delays"])
+    weight = weights["weight"]
+
+    # A one lowers the P plate by its half a and raises the N plate by its half b, a zero the other two.
+    step_one = [vref * (weight[f"pa{bit}"] + weight[f"nb{bit}"]) for bit in range(1, BITS)]
+    step_zero = [vref * (weight[f"pb{bit}"] + weight[f"na{bit}"]) for bit in range(1, BITS)]
+
+    # The dummy tied to vss is not measured, so it counts as one unit of the average.
+    capacitance = []
+    for side in "pn":
+        share = sum(weight[f"{side}{half}{bit}"] for half in "ab" for bit in range(1, BITS)) + weights[f"dummy_{side}"]
+        capacitance.append(2**BITS * weights["unit_f"] / (share * 2**BITS / (2**BITS - 1)))
+    kelvin = temp_c + 273.15
+    ktc = math.sqrt(BOLTZMANN * kelvin / capacitance[0] + BOLTZMANN * kelvin / capacitance[1])
+
+    coefficients, misfit = fit_sampling(sampling["points"], sampling["amplitude"], sampling["frequency"])
+    return {
+        "offset_v": comparator["trip_v"], "noise_v": noise, "t0_s": t0, "tau_s": tau,
+        "delay_1mv_s": comparator["delays"][round(CHECK_OVERDRIVE, 6)], "delays": comparator["delays"],
+        "step_one_v": step_one, "step_zero_v": step_zero, "top_plate_f": capacitance, "ktc_v": ktc,
+        "sampling": coefficients, "sampling_misfit_v": misfit, "vref": vref, "temp_c": temp_c,
+    }
+
+
+def ideal_parameters():
+    """A converter with exact binary weights and nothing else, for tests and as a reference."""
+    steps = [LSB * 2 ** (bit - 1) for bit in range(1, BITS)]
+    return {"offset_v": 0.0, "noise_v": 0.0, "t0_s": 0.5e-9, "tau_s": 0.05e-9, "delay_1mv_s": 0.73e-9,
+            "step_one_v": list(steps), "step_zero_v": list(steps), "top_plate_f": [2.2e-12, 2.2e-12], "ktc_v": 0.0,
+            "sampling": [0.0] * 7, "vref": FULL_SCALE, "temp_c": 27.0}
+
+
+# ---------------------------------------------------------------- converter
+
+
+class Converter:
+    def __init__(self, values, noise=True, seed=1):
+        self.values = values
+        self.noise = noise
+        self.random = np.random.default_rng(seed)
+        self.step_one = np.array(values["step_one_v"])
+        self.step_zero = np.array(values["step_zero_v"])
+
+    def decision_time(self, overdrive):
+        overdrive = np.maximum(np.abs(overdrive), 1e-300)
+        return self.values["t0_s"] + self.values["tau_s"] * np.log(V_SWING / overdrive)
+
+    def metastable_level(self):
+        """Comparator input below which the decision runs past the falling edge."""
+        return V_SWING * math.exp(-(T_RESOLVE - self.values["t0_s"]) / self.values["tau_s"])
+
+    def sampled(self, level, slope):
+        held = np.asarray(level, float) + sampling_basis(level, slope) @ np.array(self.values["sampling"])
+        if self.noise and self.values["ktc_v"] > 0:
+            held = held + self.random.normal(0, self.values["ktc_v"], held.shape)
+        return held
+
+    def decide(self, overdrive, previous):
+        """Sign of the comparator input with its noise. A decision that misses the falling edge leaves the SR
+        latch, and so comp, as the previous decision left it."""
+        seen = overdrive
+        if self.noise and self.values["noise_v"] > 0:
+            seen = overdrive + self.random.normal(0, self.values["noise_v"], np.shape(overdrive))
+        late = self.decision_time(seen) > T_RESOLVE
+        return np.where(late, previous, seen > 0), late
+
+    def convert(self, level, slope=None, record=None):
+        level = np.atleast_1d(np.asarray(level, float))
+        slope = np.zeros_like(level) if slope is None else np.atleast_1d(np.asarray(slope, float))
+        residue = self.sampled(level, slope) - self.values["offset_v"]
+        code = np.zeros(level.shape, int)
+        previous = np.zeros(level.shape, bool)
+        for decision in range(1, BITS + 1):
+            result, late = self.decide(residue, previous)
+            if record is not None:
+                record.append((residue.copy(), result != (residue > 0), late))
+            if decision < BITS:
+                bit = BITS - decision
+                residue = residue - np.where(result, self.step_one[bit - 1], -self.step_zero[bit - 1])
+            code = 2 * code + result
+            previous = result
+        return code
+
+
+def tone(points, cycles, peak, phase=TONE_PHASE):
+    angle = 2 * math.pi * cycles * np.arange(points) / points + phase
+    frequency = cycles / points * F_SAMPLE
+    return peak * np.sin(angle), peak * 2 * math.pi * frequency * np.cos(angle)
+
+
+def sndr_db(codes, cycles):
+    spectrum = np.abs(np.fft.rfft(codes - np.mean(codes))) ** 2
+    signal = spectrum[cycles]
+    rest = np.sum(spectrum[1:]) - signal
+    if rest <= 0:
+        raise ModelError("sndr: no noise or distortion in the spectrum")
+    return 10 * math.log10(signal / rest)
+
+
+def transitions(values):
+    """Lower edge of every code, from the thresholds that its decisions passed (noise off)."""
+    step_one, step_zero = np.array(values["step_one_v"]), np.array(values["step_zero_v"])
+    codes = np.arange(2**BITS)
+    lower = np.full(codes.shape, -np.inf)
+    upper = np.full(codes.shape, np.inf)
+    threshold = np.full(codes.shape, values["offset_v"])
+    for decision in range(1, BITS + 1):
+        one = (codes >> (BITS - decision)) & 1 == 1
+        lower = np.where(one, np.maximum(lower, threshold), lower)
+        upper = np.where(one, upper, np.minimum(upper, threshold))
+        if decision < BITS:
+            bit = BITS - decision
+            threshold = threshold + np.where(one, step_one[bit - 1], -step_zero[bit - 1])
+    return lower, upper
+
+
+def linearity(values):
+    """DNL and end-point INL of codes 1 to 1022, in average code widths."""
+    lower, upper = transitions(values)
+    width = np.maximum(upper - lower, 0)[1:-1]
+    average = (lower[-1] - lower[1]) / (2**BITS - 2)
+    dnl = width / average - 1
+    inl = (lower[1:] - lower[1]) / average - np.arange(2**BITS - 1)
+    return dnl, inl
+
+
+def reach_v(values):
+    """Largest input either way that still lands inside the codes."""
+    lower, _ = transitions(values)
+    width = (lower[-1] - lower[1]) / (2**BITS - 2)
+    return min(lower[-1] + width, -(lower[1] - width))
+
+
+def figures(values, seed=1):
+    converter = Converter(values, seed=seed)
+    frequency = TONE_CYCLES / TONE_POINTS * F_SAMPLE
+    results = {}
+    for name, dbfs in (("sndr_db", -1.0), ("sndr_half_dbfs_db", -0.5)):
+        level, slope = tone(TONE_POINTS, TONE_CYCLES, amplitude(dbfs))
+        results[name] = sndr_db(converter.convert(level, slope), TONE_CYCLES)
+
+    # a million decisions on the tone at random phases
+    angle = converter.random.uniform(0, 2 * math.pi, ERROR_CONVERSIONS)
+    peak = amplitude(-1.0)
+    record = []
+    converter.convert(peak * np.sin(angle), peak * 2 * math.pi * frequency * np.cos(angle), record)
+    inputs = np.concatenate([entry[0] for entry in record])
+    wrong = np.concatenate([entry[1] for entry in record])
+    late = np.concatenate([entry[2] for entry in record])
+    results["decision_error_rate"] = float(np.mean(wrong))
+    results["late_decisions"] = int(np.sum(late))
+    results["metastability_rate"] = metastability_rate(inputs, converter.metastable_level())
+
+    dnl, inl = linearity(values)
+    results["dnl_lsb"] = float(np.max(np.abs(dnl)))
+    results["inl_lsb"] = float(np.max(np.abs(inl)))
+    results["reach_mv"] = 1e3 * reach_v(values)
+    model_delay = values["t0_s"] + values["tau_s"] * math.log(V_SWING / CHECK_OVERDRIVE)
+    results["model_delay_1mv_ns"] = 1e9 * model_delay
+    results["delay_1mv_ns"] = 1e9 * values["delay_1mv_s"]
+    results["delay_agreement_pct"] = 100 * abs(model_delay - values["delay_1mv_s"]) / values["delay_1mv_s"]
+    results["offset_mv"] = 1e3 * values["offset_v"]
+    results["noise_mv_rms"] = 1e3 * values["noise_v"]
+    results["ktc_uv_rms"] = 1e6 * values["ktc_v"]
+    results["tau_ps"] = 1e12 * values["tau_s"]
+    results["t0_ps"] = 1e12 * values["t0_s"]
+    results["gain_error_pct"] = 100 * (LSB * (2**BITS - 2) / (lower_span(values)) - 1)
+    return results
+
+
+def lower_span(values):
+    lower, _ = transitions(values)
+    return lower[-1] - lower[1]
+
+
+def metastability_rate(inputs, level, band=LSB / 4):
+    """Share of decisions whose input lies within the metastable level of zero, from the density of the
+    comparator input near zero, because no decision of a million comes near it when tau is small."""
+    density = np.mean(np.abs(inputs) < band) / (2 * band)
+    return float(density * 2 * level)
+
+
+# ---------------------------------------------------------------- block runs
+
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|no such command")
+
+
+def simulate(deck, folder, header, netlist, levels=()):
+    """Run one deck of model/decks, or a bench deck, on the given models and netlist."""
+    source = Path(deck)
+    body = [line for line in source.read_text().splitlines()[1:] if not line.lower().startswith(".include")]
+
+    # An extracted comparator is flat, so a probe into its children names the net as child_net.
+    if not re.search(r"(?im)^\.subckt\s+kirs_preamp\b", Path(netlist).read_text()):
+        body = [re.sub(r"\bxdut\.(\w+)\.(\w+)", r"xdut.\1_\2", line) for line in body]
+    includes = [header, netlist, Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS, ROOT / "bench" / "substrate.sp"]
+    includes += [ROOT / "spice" / level for level in levels]
+    run = folder / f"model_{source.stem}.sp"
+    run.write_text("\n".join([f"* KIRS model run of {source.name}"] + [f".include {path}" for path in includes] + body + [".end", ""]))
+    log = run.with_suffix(".log")
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or ERRORS.search(text):
+        raise ModelError(f"{source.name} failed at the block run, see {log}")
+    return text
+
+
+def block_parameters(folder):
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise ModelError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the blocks")
+    vref = float(os.environ.get("SIGNOFF_VREF", FULL_SCALE))
+    temp_c = float(os.environ["SIGNOFF_TEMP"])
+    weights = read_weights(simulate(DECKS / "weights.sp", folder, header, netlist, ["kirs_adc.sp"]))
+    noise = read_noise(simulate(ROOT / "bench" / "noise.sp", folder, header, netlist))
+    comparator = read_comparator(simulate(DECKS / "comparator.sp", folder, header, netlist))
+    held = read_sampling(simulate(DECKS / "sampling.sp", folder, header, netlist, ["kirs_adc.sp"]))
+    sampling = {"points": held, "amplitude": amplitude(-1.0), "frequency": TONE_CYCLES / TONE_POINTS * F_SAMPLE}
+    return parameters(comparator, noise, weights, sampling, vref, temp_c)
+
+
+# ---------------------------------------------------------------- command line
+
+
+def read_inputs(path):
+    """One differential input a line in volts, optionally followed by its slope in V/s."""
+    levels, slopes = [], []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) > 2 or not all(re.fullmatch(NUMBER, word) for word in words):
+            raise ModelError(f"{path}:{number}: can't read '{line.strip()}'")
+        levels.append(float(words[0]))
+        slopes.append(float(words[1]) if len(words) == 2 else 0.0)
+    if not levels:
+        raise ModelError(f"{path}: no inputs")
+    return np.array(levels), np.array(slopes)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--parameters", help="block results saved by an earlier run, in place of the block runs")
+    parser.add_argument("--inputs", help="convert these inputs and print one code a line")
+    parser.add_argument("--noise", choices=("on", "off"), default="on")
+    arguments = parser.parse_args(argv)
+    try:
+        seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+        if arguments.parameters:
+            values = json.loads(Path(arguments.parameters).read_text())
+        else:
+            folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+            values = block_parameters(folder)
+            (folder / "parameters.json").write_text(json.dumps(values, indent=1) + "\n")
+        if arguments.inputs:
+            level, slope = read_inputs(arguments.inputs)
+            codes = Converter(values, noise=arguments.noise == "on", seed=1000 + seed).convert(level, slope)
+            print("\n".join(str(code) for code in codes))
+            return 0
+        for name, value in figures(values, seed=1000 + seed).items():
+            print(f"{name} = {value:.6g}")
+    except (ModelError, OSError, KeyError, ValueError) as error:
+        print(f"kirs_model: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,235 @@
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import kirs_model as model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+LSB = model.LSB
+
+
+def ideal():
+    return model.ideal_parameters()
+
+
+# converter against textbook figures
+
+def test_ideal_converter_gives_the_quantiser_sndr():
+    level, slope = model.tone(model.TONE_POINTS, model.TONE_CYCLES, model.amplitude(-1.0))
+    codes = model.Converter(ideal(), noise=False).convert(level, slope)
+    assert model.sndr_db(codes, model.TONE_CYCLES) == pytest.approx(6.02 * 10 + 1.76 - 1.0, abs=0.2)
+
+
+def test_codes_of_small_inputs_are_offset_binary():
+    converter = model.Converter(ideal(), noise=False)
+    codes = converter.convert(np.array([0.5, 1.5, -0.5, -1.5, 2.5]) * LSB)
+    assert codes.tolist() == [512, 513, 511, 510, 514]
+
+
+def test_full_scale_clips_at_the_end_codes():
+    codes = model.Converter(ideal(), noise=False).convert(np.array([0.9, -0.9]))
+    assert codes.tolist() == [1023, 0]
+
+
+def test_ideal_weights_have_no_dnl_and_reach_full_scale():
+    dnl, inl = model.linearity(ideal())
+    assert np.max(np.abs(dnl)) < 1e-9 and np.max(np.abs(inl)) < 1e-9
+    assert model.reach_v(ideal()) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_top_plate_parasitic_lowers_the_reach():
+    values = ideal()
+    values["step_one_v"] = [step / 1.04 for step in values["step_one_v"]]
+    values["step_zero_v"] = [step / 1.04 for step in values["step_zero_v"]]
+    assert model.reach_v(values) == pytest.approx(0.8 / 1.04, rel=1e-6)
+
+
+def test_offset_takes_reach_from_one_side():
+    values = ideal()
+    values["offset_v"] = 0.01
+    assert model.reach_v(values) == pytest.approx(0.79, rel=1e-6)
+
+
+def test_msb_half_lsb_heavy_gives_half_lsb_dnl_at_mid_scale():
+    values = ideal()
+    values["step_one_v"][8] += LSB / 2
+    dnl, _ = model.linearity(values)
+    assert np.argmax(np.abs(dnl)) + 1 == 512
+    assert dnl[511] == pytest.approx(0.5, abs=0.01)
+    assert np.max(np.abs(np.delete(dnl, 511))) < 0.01
+
+
+def test_missing_code_reads_as_dnl_of_minus_one():
+    values = ideal()
+    values["step_one_v"][8] -= 1.5 * LSB
+    dnl, _ = model.linearity(values)
+    assert np.min(dnl) == pytest.approx(-1.0, abs=0.01)
+
+
+# comparator noise, decision time and metastability
+
+@pytest.mark.parametrize("sigma, expected", [(1e-3, 0.1587), (0.5e-3, 0.0228), (2e-3, 0.3085)])
+def test_noise_gives_its_gaussian_error_rate(sigma, expected):
+    values = ideal()
+    values["noise_v"] = sigma
+    converter = model.Converter(values, seed=3)
+    overdrive = np.full(200_000, 1e-3)
+    result, _ = converter.decide(overdrive, np.zeros(overdrive.shape, bool))
+    assert np.mean(~result) == pytest.approx(expected, abs=0.004)
+
+
+def test_decision_time_follows_the_logarithm():
+    converter = model.Converter(ideal(), noise=False)
+    times = converter.decision_time(np.array([model.V_SWING, model.V_SWING / math.e]))
+    assert times[0] == pytest.approx(0.5e-9) and times[1] - times[0] == pytest.approx(0.05e-9)
+
+
+def test_computed_metastability_rate_matches_the_count_when_tau_is_large():
+    values = ideal()
+    values["tau_s"] = 1.0e-9
+    values["noise_v"] = 0.3e-3
+    converter = model.Converter(values, seed=5)
+    level = converter.metastable_level()
+    assert 0.01 * LSB < level < 0.2 * LSB
+    angle = converter.random.uniform(0, 2 * math.pi, 100_000)
+    record = []
+    converter.convert(0.713 * np.sin(angle), None, record)
+    inputs = np.concatenate([entry[0] for entry in record])
+    late = np.concatenate([entry[2] for entry in record])
+    counted = np.mean(late)
+    assert counted > 1e-3
+    assert model.metastability_rate(inputs, level) == pytest.approx(counted, rel=0.15)
+
+
+def test_late_decision_keeps_the_previous_one():
+    values = ideal()
+    values["tau_s"] = 10e-9
+    converter = model.Converter(values, noise=False)
+    result, late = converter.decide(np.array([1e-6, -1e-6]), np.array([False, True]))
+    assert late.tolist() == [True, True] and result.tolist() == [False, True]
+
+
+# fits
+
+def test_delay_fit_recovers_t0_and_tau_and_predicts_one_millivolt():
+    delays = {round(size, 6): 0.5e-9 + 0.05e-9 * math.log(model.V_SWING / size)
+              for size in model.FIT_OVERDRIVES + (model.CHECK_OVERDRIVE,)}
+    t0, tau = model.fit_delay(delays)
+    assert t0 == pytest.approx(0.5e-9, rel=1e-6) and tau == pytest.approx(0.05e-9, rel=1e-6)
+
+
+def test_delay_that_falls_with_overdrive_fails():
+    delays = {round(size, 6): 0.5e-9 - 0.05e-9 * math.log(model.V_SWING / size)
+              for size in model.FIT_OVERDRIVES + (model.CHECK_OVERDRIVE,)}
+    with pytest.raises(model.ModelError):
+        model.fit_delay(delays)
+
+
+def test_sampling_fit_recovers_a_cubic_and_a_delay():
+    peak, frequency = model.amplitude(-1.0), 2.5e6
+    phase = 2 * math.pi * (np.arange(12) + 0.5) / 12
+    level = peak * np.sin(phase)
+    slope = peak * 2 * math.pi * frequency * np.cos(phase)
+    held = level - 2e-3 * level**3 - 0.4e-9 * slope
+    coefficients, misfit = model.fit_sampling(list(zip(phase, held)), peak, frequency)
+    assert coefficients[3] == pytest.approx(-2e-3, rel=1e-6)
+    assert coefficients[4] == pytest.approx(-0.4e-9 * 1e6, rel=1e-6)
+    assert misfit < 1e-9
+
+
+# block results
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def test_comparator_results_take_the_worse_polarity_in_either_order():
+    read = model.read_comparator(case("model_comparator.log"))
+    assert read["trip_v"] == pytest.approx(1.5e-3)
+    assert read["delays"][0.001] == pytest.approx(0.7191e-9)
+    assert read["delays"][0.1] == pytest.approx(0.5136e-9)
+    assert read["delays"][0.003] == pytest.approx(0.6664e-9)
+    assert read["delays"][0.03] == pytest.approx(0.5861e-9)
+
+
+@pytest.mark.parametrize("mend", [
+    lambda text: text.replace("decision 0.001 -1 6.06E-10\n", ""),
+    lambda text: text.replace("trip 0.0015\n", ""),
+    lambda text: text.replace("decision 0.01 1 6.1062E-10", "decision 0.01 1 nan"),
+    lambda text: text.replace("decision 0.003 1 6.664E-10", "decision 0.003 1 -1.2E-07"),
+    lambda text: text + "trip 0.0016\n",
+])
+def test_garbled_comparator_results_fail(mend):
+    with pytest.raises(model.ModelError):
+        model.read_comparator(mend(case("model_comparator.log")))
+
+
+def test_weights_are_shares_less_the_dummy():
+    read = model.read_weights(case("model_weights.log"))
+    assert read["weight"]["pa9"] == pytest.approx(0.243764 - 0.000938678)
+    assert read["weight"]["nb1"] == pytest.approx(0.00188729 - 0.000947574)
+    assert read["unit_f"] == pytest.approx(2.21779e-15)
+
+
+@pytest.mark.parametrize("mend", [
+    lambda text: text.replace("weight b 5 0.0161361 0.0160622\n", ""),
+    lambda text: text.replace("weight none", "weight nothing"),
+    lambda text: text.replace("weight a 9 0.243764", "weight a 9 0.00094"),
+    lambda text: text.replace("weight a 3 0.00472429", "weight a 3 x"),
+])
+def test_garbled_weights_fail(mend):
+    with pytest.raises(model.ModelError):
+        model.read_weights(mend(case("model_weights.log")))
+
+
+def test_noise_reads_the_bench_figure():
+    assert model.read_noise("noise_mv_rms = 2.923209e-01\n") == pytest.approx(0.2923209e-3)
+    for text in ("", "noise_mv_rms = nan\n", "noise_mv_rms = 1\nnoise_mv_rms = 2\n", "noise_mv_rms = 0\n"):
+        with pytest.raises(model.ModelError):
+            model.read_noise(text)
+
+
+def test_sampling_needs_enough_held_samples():
+    assert len(model.read_sampling(case("model_sampling.log"))) == 12
+    with pytest.raises(model.ModelError):
+        model.read_sampling("held 0.26 0.18\n" * 5)
+    with pytest.raises(model.ModelError):
+        model.read_sampling(case("model_sampling.log").replace("held 1.309 0.686451", "held 1.309"))
+
+
+# command line
+
+def test_inputs_file_gives_one_code_a_line(tmp_path, capsys):
+    parameters = tmp_path / "parameters.json"
+    parameters.write_text(json.dumps(ideal()))
+    inputs = tmp_path / "inputs.txt"
+    inputs.write_text(f"{0.5 * LSB}\n{-0.5 * LSB} 0\n0.9\n")
+    assert model.main(["--parameters", str(parameters), "--inputs", str(inputs), "--noise", "off"]) == 0
+    assert capsys.readouterr().out.split() == ["512", "511", "1023"]
+
+
+@pytest.mark.parametrize("text", ["", "0.1 0.2 0.3\n", "volts\n"])
+def test_garbled_inputs_file_fails(tmp_path, text):
+    parameters = tmp_path / "parameters.json"
+    parameters.write_text(json.dumps(ideal()))
+    inputs = tmp_path / "inputs.txt"
+    inputs.write_text(text)
+    assert model.main(["--parameters", str(parameters), "--inputs", str(inputs)]) == 1
+
+
+def test_missing_parameters_fail(tmp_path):
+    assert model.main(["--parameters", str(tmp_path / "none.json")]) == 1
+    (tmp_path / "short.json").write_text(json.dumps({"offset_v": 0}))
+    assert model.main(["--parameters", str(tmp_path / "short.json")]) == 1
+
+
+def test_bench_mode_without_signoff_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert model.main([]) == 1
