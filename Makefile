@@ -7,7 +7,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= /opt/eda/bin/python3
 export PDK_ROOT PYTHON_EXE
 
-.PHONY: all logic logic-bench logic-reset cdac layout layout-png convert flow test signoff crossings clean
+.PHONY: all logic logic-bench logic-reset cdac layout layout-png convert model fft records offset-200 flow test signoff crossings clean
 
 all: logic cdac layout
 
@@ -64,10 +64,35 @@ flow:
 	    || { tail -n 40 run.log >&2; echo "flow: ORFS failed" >&2; exit 1; }
 	@python3 flow/flow_report.py $(FLOW_WORK)
 
+# The converter model at the typical corner, its block runs included (about 3 minutes)
+model: all
+	$(SIGNOFF) sim signoff/kirs.toml model --corner typical --samples 0 -j 1 --out build/model
+
+# 64 conversions of a tone on transistors (about an hour), then the model on the same sampled inputs
+fft: all
+	$(SIGNOFF) sim signoff/kirs.toml fft --corner typical -j 1 --out build/fft
+	$(SIGNOFF) sim signoff/kirs.toml model --corner typical --samples 0 -j 1 --out build/fft_model
+	python3 model/compare_fft.py build/fft/spec/fft/typical/run.log build/fft_model/spec/model/typical/parameters.json \
+	    doc/model_vs_transistors.md
+
+# Records too long for CI and the datasheet's curves, from the model runs of a whole signoff run
+MODEL_RUNS ?= build/signoff/kirs/spec/model
+$(VENV)/.plots: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check matplotlib
+	touch $@
+
+records: $(VENV)/.plots
+	$(VENV)/bin/python model/records.py $(MODEL_RUNS) doc/model_records.md --plots doc/plots
+
+# Offset over 200 mismatch samples at typical, on the extracted core
+offset-200: all
+	$(SIGNOFF) sim signoff/kirs.toml offset --corner typical --samples 200 -j $(JOBS) --out build/offset_200
+	cp build/offset_200/spec/table.md doc/offset_200.md
+
 # The tests run in their own environment, so a fresh machine needs nothing but Python.
 $(VENV)/bin/pytest:
 	python3 -m venv --system-site-packages $(VENV)
-	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest klayout
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check pytest klayout numpy
 
 test: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pytest -q tests

@@ -4,7 +4,7 @@ KIRS design review
 The plan was reviewed before any circuit was designed, by reviewers who got only the specification and the plan and
 worked concrete cases by hand. A second review of the plan, also by reading, added the cases S1 to S4. The first cut
 was then reviewed as built (R1 to R9), and the plans for the drawn core and the model were read against signoff's rules
-and the run times of the first cut (P1 to P5 so far). Each finding is listed with the fix that went into the design and
+and the run times of the first cut (P1 to P8). Each finding is listed with the fix that went into the design and
 the test or run that now covers it. Figures for these runs are in the results table of the README.
 
 First review
@@ -185,8 +185,8 @@ Review of the first cut
      - convert prints ``reference_current_ua``, the mean current of vref over the fifteen conversions.
      - convert
 
-Plans for the drawn core
-------------------------
+Plans for the drawn core and the model
+--------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -207,7 +207,8 @@ Plans for the drawn core
    * - P2
      - The analog configuration lists only kirs_comparator, so the delay bench can't find kirs_bias.
      - serious
-     - kirs_bias is listed in signoff/kirs_comparator.toml with no layout, which signoff only notes.
+     - The delay testbench includes kirs_bias itself. Listing kirs_bias with an empty layout key held the row to the
+       schematic (doc/design_notes.md).
      - signoff/kirs_comparator.toml in CI
    * - P3
      - A fault on a long bench reruns it at every corner and overruns CI.
@@ -228,3 +229,26 @@ Plans for the drawn core
      - A setting is kept only if all 15 codes and first_conversion are identical at all three corners and the
        currents agree within 2 %.
      - convert at three corners, both settings (doc/design_notes.md)
+   * - P6
+     - A model run that repeats the 6.64 us sampler transient takes 13 to 25 minutes, and 15 to 18 of them overrun CI.
+       A transient can't resolve the mismatch of one unit at reltol 1e-4.
+     - fatal
+     - The model's sampling error comes from twelve single tracking phases of 37 ns (444 ns in all), each started from
+       the previous conversion's sample. The bit weights come from .ac with vref as the only source, one half of one
+       bit at a time, on the mismatch netlist with the switch, comparator and wire loads attached.
+     - model bench, about 3 minutes a run at typical (README)
+   * - P7
+     - ctl_* can't be held to 0.6 ns after the falling edge at the slow library, because the clock inverter, the tree,
+       the flop and the port buffer take about 1 ns with the derate.
+     - serious
+     - The flow holds ctl_* to 1.5 ns after the falling edge, which the DAC settling allows. The convert testbench's
+       bridge delay is the flow's slow clock-to-output, 1.16 ns.
+     - flow ``slack_slow_ns`` (row logic_slack_slow), convert at slow_cold
+   * - P8
+     - With a regeneration constant near 50 ps and about 8 ns to resolve, no decision of a million is metastable, so
+       a counted rate is 0 by construction. 64 transistor conversions can't resolve a 1 dB difference in SNDR.
+     - serious
+     - The metastability rate is the density of the comparator input near zero times the width of the input that
+       resolves too late. The model converts the transistor run's own sampled inputs, and the two are compared code by
+       code.
+     - model tests (counted against computed rate with a large tau), ``make fft`` (doc/model_vs_transistors.md)

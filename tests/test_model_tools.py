@@ -1,0 +1,51 @@
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import compare_fft  # noqa: E402
+import kirs_model as model  # noqa: E402
+import records  # noqa: E402
+
+
+def fft_log(count=64, code=lambda number: 512 + number):
+    lines = ["Circuit: KIRS fft"]
+    for number in range(1, count + 1):
+        lines.append(f"fft_sample {number} {1.2e-6 + number * 2e-7:.6e} {1e-3 * number:.6e} {1e6 * number:.6e} {code(number)}")
+    return "\n".join(lines) + "\n"
+
+
+def test_fft_run_reads_level_slope_and_code():
+    rows = compare_fft.read_run(fft_log())
+    assert len(rows) == 64
+    assert rows[9][1:] == (pytest.approx(10e-3), pytest.approx(10e6), 522)
+
+
+@pytest.mark.parametrize("text", [
+    fft_log(count=63),
+    fft_log().replace("fft_sample 5 ", "fft_sample 5 x "),
+    fft_log(code=lambda number: 1024 if number == 7 else 500),
+    fft_log() + "fft_sample 3 1e-6 0 0 512\n",
+])
+def test_garbled_fft_run_fails(text):
+    with pytest.raises(model.ModelError):
+        compare_fft.read_run(text)
+
+
+def test_compare_counts_codes_beyond_one_in_both_directions():
+    found = compare_fft.compare([500, 600, 700, 800], [501, 597, 700, 803])
+    assert found == {"largest": 3, "beyond_one": 2, "mean": pytest.approx(0.25)}
+    assert compare_fft.compare([501, 597, 700, 803], [500, 600, 700, 800])["beyond_one"] == 2
+
+
+def test_records_need_every_corner(tmp_path):
+    for corner in ("typical", "slow_cold"):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "parameters.json").write_text(json.dumps(model.ideal_parameters()))
+    with pytest.raises(model.ModelError):
+        records.load(tmp_path)
+    (tmp_path / "fast_hot").mkdir()
+    (tmp_path / "fast_hot" / "parameters.json").write_text(json.dumps(model.ideal_parameters()))
+    assert set(records.load(tmp_path)) == {"typical", "slow_cold", "fast_hot"}

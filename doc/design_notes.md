@@ -159,3 +159,22 @@ sizing decks of the same models.
 - **The delay bench of the drawn core needs the bias.** Listing kirs_bias with no layout in the analog configuration
   held the row to the schematic, so signoff failed it as not extracted. The delay bench now includes kirs_bias
   itself as part of the bench, and the analog configuration lists only the drawn core.
+
+## Converter model
+
+- **The weights deck spent most of its time in operating points.** The first cut of model/decks/weights.sp took 80 s
+  at typical, because every `.ac` starts a new operating point and each one fell back to gmin stepping. With the
+  switches open the top plates float on their leakage and settled at 0.50 V, not 0.65 V, so the preamplifier input
+  capacitance was not that of a conversion either. `.options rshunt=1e12` took 3.5 minutes and moved the weights by
+  0.1 %. A `.nodeset` on the top plates changed nothing. The deck now holds each top plate at the common mode through
+  10 Mohm (145 times the array's reactance at the 10 MHz of the analysis) and uses KLU, which took it to 14 s with the
+  same weights to 0.05 %.
+- **Probes into the extracted core.** bench/noise.sp names inner nets as in the schematic (xdut.xpreamp.mirror).
+  signoff rewrites those names for a plain deck, but the model runs the deck itself, where the extraction is flat and
+  the net is xdut.xpreamp_mirror. The model now makes the same rewrite when the netlist holds no kirs_preamp.
+- **`compose` with negative values.** `compose polarities values 1 -1 1 -1` gave four values, because ngspice reads
+  the list as an expression. The comparator deck composes 1 0 1 0 and maps it to plus and minus one.
+- **A preamplifier tail of one copy does not fail SNDR by a safe margin.** With seven of its eight tail copies removed
+  (schematic and layout), the model at typical read an input noise of 0.69 mV and an SNDR of 55.996 dB against the
+  56 dB row (signoff sim, model bench, typical, no mismatch). A fault that misses its row by 0.004 dB would pass after
+  the smallest change elsewhere, so the model's planted fault is a load resistor with a slipped decimal instead.
