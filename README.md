@@ -101,6 +101,39 @@ LU.b and the wide-metal spacing rules (layout/rules.py). The same extraction sta
 every bench of signoff/kirs.toml, so the comparator rows, the converter rows and the start-up and sampler benches run
 on the drawn core. kirs_bias, kirs_tgate and kirs_cdac are not drawn, and stay schematics with estimated wire loads.
 
+## Converter model
+
+SNDR, DNL and the error rates can't come from transistor runs within CI, so model/kirs_model.py converts with the
+converter's equations, on parameters that it measures itself at the corner and mismatch seed that signoff gives it.
+It is the command bench `model`, and its four block runs use the same netlists as every other bench (the extracted
+comparator core, the schematic bias, switch and array):
+
+| Block run | Deck | What the model takes |
+|---|---|---|
+| weights | model/decks/weights.sp | `.ac` with vref as the only source, one half of one bit at a time, on kirs_adc with the switches open: the share of each half of the top-plate capacitance, with the switch, comparator and wire loads attached and not renormalised, and the total top-plate capacitance for kT/C |
+| noise | bench/noise.sp | the comparator's input-referred noise, the estimate from `.noise` that the noise bench makes |
+| comparator | model/decks/comparator.sp | trip point by bisection, then decisions at 100, 30, 10, 3 and 1 mV of each sign. t0 and tau of t = t0 + tau ln(0.1 V/V) are fitted on the worse polarity without the 1 mV point |
+| sampling | model/decks/sampling.sp | twelve single tracking phases of a near-Nyquist tone at -1 dBFS on kirs_adc, each started from the sample of the conversion before and read 8 ns after the switch opens. The held error is fitted as a polynomial in level and slope |
+
+The converter then adds the sampling error and kT/C noise to each sample, and makes ten decisions, each with the
+comparator's offset and Gaussian noise. A one subtracts the measured weights of half a on the P side and half b on the
+N side, and a zero adds the other two. A decision whose time t(V) runs past the falling edge leaves comp as it was.
+The figures are:
+
+| Figure | Definition |
+|---|---|
+| sndr_db, sndr_half_dbfs_db | SNDR of 16384 samples of a tone with 8191 cycles, at -1 and -0.5 dBFS of 0.8 V, rectangular window |
+| dnl_lsb, inl_lsb | largest DNL and end-point INL over codes 1 to 1022, from the code edges that the weights give |
+| reach_mv | largest input either way that still lands inside the codes, offset included |
+| decision_error_rate | share of a million decisions (100 000 conversions of the tone at random phases) whose sign differs from the noise-free input |
+| metastability_rate | density of the comparator input near zero times the width of the input band that resolves too late |
+| delay_agreement_pct | model delay at 1 mV against the transistor delay at 1 mV of the same run |
+
+A model run takes about 3 minutes at typical and 4 at slow_cold on one core: 15 s of weights, 5 s of noise, a
+minute of comparator decisions and two minutes of tracking phases. `python3 model/kirs_model.py --parameters FILE
+--inputs INPUTS --noise off` converts a list of inputs (one differential voltage a line, with its slope in V/s as an
+optional second column) on the parameters that a run saved in its folder (parameters.json).
+
 ## Blocks
 
 | Block | File | Function |
@@ -134,6 +167,9 @@ thread, in the CI run named under Results, where six runs share the machine.
 | rules (drawn core) | layout/rules.py on the GDS of kirs_comparator | lu_b_violations, wide_metal_violations, lu_b_nplus_areas | seconds |
 | logic | kirs_sar in Icarus beside its reference model, with holds of 8 and 64 cycles. Random decisions, then an ideal comparator on the DAC lines (end codes, alternating codes, random codes), then pd in both phases of every cycle with the clock running and with it stopped at once, pd again during the hold, pd pulses between two edges, rst_n in every cycle and rst_n during power-down | failures, conversions | seconds |
 | logic_reset | kirs_sar in Icarus from rst_n low at time 0, with pd low or high, comp 0, 1 or unknown, and the clock running or stopped at either level. Release, conversions, power-down with the clock running and then stopped, and power-down with the clock stopped at once | unknown_outputs | seconds |
+| model | model/kirs_model.py and its four block runs (see Converter model) | sndr_db, sndr_half_dbfs_db, reach_mv, dnl_lsb, inl_lsb, decision_error_rate, metastability_rate, delay_agreement_pct | 3 |
+| fft (outside CI) | kirs_adc with kirs_sar in d_cosim, 64 conversions of a tone with 31 cycles in them at -1 dBFS, started from reset | codes, tone value and slope at each sampling instant | about 60 |
+| flow | kirs_sar through the kit's stock OpenROAD flow (flow/config.mk, flow/kirs_sar.sdc), then OpenSTA at the slow and fast libraries | slack_slow_ns, slack_fast_ns, route_violations, clock_to_output_ns | 1 |
 
 sr_glitches counts every crossing of comp or compb that the decision sequence does not call for, so comp moving on a
 hold, or both outputs low for a moment, counts. Every bench also prints vsub_bounce_mv, the peak-to-peak bounce of the
@@ -182,25 +218,35 @@ kirs_sar, the conversion control (rtl/kirs_sar.sv, parameter HOLD_CYCLES, 64 by 
 
 ## Set-up
 
-The project needs ngspice 45, Icarus Verilog, Python 3, KLayout's Python module with IHP's PCells (`PYTHON_EXE`,
-/opt/eda/bin/python3 by default), the IHP SG13G2 kit under `PDK_ROOT` (/opt/pdk by default), and `signoff`, the
-sign-off command installed on the design machines. Only a run of `signoff run` whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is on the list of open items in signoff/pending.
+The project needs ngspice 45, Icarus Verilog, Python 3 with NumPy, KLayout's Python module with IHP's PCells
+(`PYTHON_EXE`, /opt/eda/bin/python3 by default), the IHP SG13G2 kit under `PDK_ROOT` (/opt/pdk by default),
+OpenROAD and Yosys with OpenROAD-flow-scripts in `FLOW_HOME`, and `signoff`, the sign-off command installed on the
+design machines. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the list of open items in signoff/pending.
 
 The main job builds the logic, the DAC netlist and the comparator layout, then converts the fifteen levels of the
 convert testbench at the typical corner on the extracted comparator and prints the codes (about 20 minutes):
 
     make convert
 
-The tests of the measurement scripts, the DAC generator and the rule script, in a virtual environment that the
-command makes under build/ with pytest:
+The tests of the model, the measurement scripts, the DAC generator, the rule script and the flow report, in a
+virtual environment that the command makes under build/ with pytest and NumPy:
 
     make test
 
-The two logic testbenches, by hand into build/logic/:
+Other targets:
 
-    make logic-bench logic-reset
+| Target | What it runs |
+|---|---|
+| `make model` | one model run at typical, block runs included (about 3 minutes) |
+| `make logic-bench logic-reset` | the two logic testbenches, into build/logic/ |
+| `make flow` | kirs_sar through the stock OpenROAD flow, into build/flow/ (about a minute) |
+| `make fft` | 64 transistor conversions of a tone and the model on the same inputs, into doc/model_vs_transistors.md (about an hour) |
+| `make records` | the model's SNDR sweeps, linearity and delay records into doc/model_records.md, and the datasheet's curves into doc/plots/, from the model runs of a whole signoff run (`MODEL_RUNS`) |
+| `make offset-200` | the offset testbench over 200 mismatch samples, into doc/offset_200.md |
+| `make crossings` | each block's shortest testbench at the crossings of the specification's ranges (doc/crossings.md) |
+| `make layout-png` | doc/kirs_comparator.png |
+| `make signoff` | every configuration, one after another |
 
 The whole sign-off, as CI runs it, is `.ci/run`, which also installs what it uses and runs the configurations side
-by side. `make signoff` runs them one after another. `make crossings` runs each block's shortest bench at the
-crossings of the specification's ranges (doc/crossings.md), and `make layout-png` draws doc/kirs_comparator.png.
+by side. The datasheet is doc/datasheet.md.
