@@ -24,7 +24,7 @@ First review
        A -0.5 dBFS tone clips once Cp/Cdac passes 5.9 %.
      - fatal
      - Cp budget of 4 % (90 fF a side). The SNDR tone sits at -1 dBFS. The fitted gain of the convert bench is held.
-     - convert ``gain_error_pct`` (row gain_error). The model rows ``reach_mv`` and ``sndr_db`` wait for the model.
+     - convert ``gain_error_pct`` (row gain_error), model ``reach_mv``, ``sndr_db`` and ``sndr_half_dbfs_db`` (row sndr)
    * - DR2
      - Power-down that only grounds nbias leaves the start-up leg fighting it, about 100 uA at fast_hot. A long tail at
        zero gate voltage leaks near 1 uA.
@@ -42,7 +42,7 @@ First review
      - Sampling distortion had no budget. A switch at 350 ohm in its weak zone gives about -55 dBc near Nyquist.
      - serious
      - Distortion budget of -65 dBc near Nyquist, and a sampler bench.
-     - sampler ``thd_db`` (row sampler_thd)
+     - sampler ``thd_db`` (row sampler_thd), and the model's sampling error from its own tracking phases (row sndr)
    * - DR5
      - A minimum-length input pair at 0.65 V common mode pushes the tail into triode at slow_cold.
      - serious
@@ -75,8 +75,8 @@ First review
    * - DR10
      - d_cosim hid the logic's clock-to-output delay on the falling-edge path.
      - minor
-     - Bridge output delay of 0.4 ns in the convert bench.
-     - convert at slow_cold. The flow's slack waits for the flow.
+     - Bridge output delay in the convert bench, now the flow's slow clock-to-output of 1.16 ns (P7).
+     - convert at slow_cold, flow ``slack_slow_ns`` (row logic_slack_slow)
 
 Second review
 -------------
