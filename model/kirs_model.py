@@ -342,8 +342,9 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|no such command")
 
 
-def simulate(deck, folder, header, netlist, levels=()):
-    """Run one deck of model/decks, or a bench deck, on the given models and netlist."""
+def simulate(deck, folder, header, netlist, levels=(), defines=None, name=None):
+    """Run one deck of model/decks, or a bench deck, on the given models and netlist. defines become
+    variables of the deck's control section."""
     source = Path(deck)
     body = [line for line in source.read_text().splitlines()[1:] if not line.lower().startswith(".include")]
 
@@ -352,15 +353,38 @@ def simulate(deck, folder, header, netlist, levels=()):
         body = [re.sub(r"\bxdut\.(\w+)\.(\w+)", r"xdut.\1_\2", line) for line in body]
     includes = [header, netlist, Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS, ROOT / "bench" / "substrate.sp"]
     includes += [ROOT / "spice" / level for level in levels]
-    run = folder / f"model_{source.stem}.sp"
+    run = folder / f"model_{name or source.stem}.sp"
     run.write_text("\n".join([f"* KIRS model run of {source.name}"] + [f".include {path}" for path in includes] + body + [".end", ""]))
     log = run.with_suffix(".log")
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(run)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        command = ["ngspice", "-b"] + [f"-D{key}={value}" for key, value in (defines or {}).items()] + [str(run)]
+        done = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or ERRORS.search(text):
-        raise ModelError(f"{source.name} failed at the block run, see {log}")
+        raise ModelError(f"{run.name} failed at the block run, see {log}")
     return text
+
+
+SAMPLING_PHASES = 12
+SAMPLING_TRIES = 3
+
+
+def track(folder, header, netlist):
+    """One ngspice run for each tracking phase. The operating point with the top plates held at the previous
+    sample fails now and then (seen at slow_cold), so a phase that fails is tried again a few degrees on, and the
+    fit takes the phase that was simulated."""
+    logs = []
+    for index in range(SAMPLING_PHASES):
+        for attempt in range(SAMPLING_TRIES):
+            phase = 2 * math.pi * (index + 0.5 + 0.1 * attempt) / SAMPLING_PHASES
+            try:
+                logs.append(simulate(DECKS / "sampling.sp", folder, header, netlist, ["kirs_adc.sp"],
+                                     {"phase_value": f"{phase:.6f}"}, f"sampling_{index}_{attempt}"))
+                break
+            except ModelError:
+                if attempt == SAMPLING_TRIES - 1:
+                    raise
+    return logs
 
 
 def block_parameters(folder):
@@ -372,7 +396,7 @@ def block_parameters(folder):
     weights = read_weights(simulate(DECKS / "weights.sp", folder, header, netlist, ["kirs_adc.sp"]))
     noise = read_noise(simulate(ROOT / "bench" / "noise.sp", folder, header, netlist))
     comparator = read_comparator(simulate(DECKS / "comparator.sp", folder, header, netlist))
-    held = read_sampling(simulate(DECKS / "sampling.sp", folder, header, netlist, ["kirs_adc.sp"]))
+    held = read_sampling("\n".join(track(folder, header, netlist)))
     sampling = {"points": held, "amplitude": amplitude(-1.0), "frequency": TONE_CYCLES / TONE_POINTS * F_SAMPLE}
     return parameters(comparator, noise, weights, sampling, vref, temp_c)
 

@@ -41,17 +41,10 @@ xadc vinp vinn vref vdda vssa vsub clk pd sample vssa
 
 .control
 save xadc.top_p xadc.top_n
-let count = 12
-let index = 0
-while index < count
-  let phase = 2 * pi * (index + 0.5) / count
-  alterparam phase = $&phase
-  reset
-  tran 100p 37n
-  let held = v(xadc.top_p) - v(xadc.top_n)
-  meas tran held_diff find held at=35.2n
-  echo "held $&phase $&held_diff"
-  destroy all
-  let index = index + 1
-end
+alterparam phase = $phase_value
+reset
+tran 100p 37n
+let held = v(xadc.top_p) - v(xadc.top_n)
+meas tran held_diff find held at=35.2n
+echo "held $phase_value $&held_diff"
 .endc

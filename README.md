@@ -113,7 +113,7 @@ comparator core, the schematic bias, switch and array):
 | weights | model/decks/weights.sp | `.ac` with vref as the only source, one half of one bit at a time, on kirs_adc with the switches open: the share of each half of the top-plate capacitance, with the switch, comparator and wire loads attached and not renormalised, and the total top-plate capacitance for kT/C |
 | noise | bench/noise.sp | the comparator's input-referred noise, the estimate from `.noise` that the noise bench makes |
 | comparator | model/decks/comparator.sp | trip point by bisection, then decisions at 100, 30, 10, 3 and 1 mV of each sign. t0 and tau of t = t0 + tau ln(0.1 V/V) are fitted on the worse polarity without the 1 mV point |
-| sampling | model/decks/sampling.sp | twelve single tracking phases of a near-Nyquist tone at -1 dBFS on kirs_adc, each started from the sample of the conversion before and read 8 ns after the switch opens. The held error is fitted as a polynomial in level and slope |
+| sampling | model/decks/sampling.sp | twelve single tracking phases of a near-Nyquist tone at -1 dBFS on kirs_adc, one ngspice run each, each started from the sample of the conversion before and read 8 ns after the switch opens. A phase whose operating point fails is run again 3 degrees on. The held error is fitted as a polynomial in level and slope |
 
 The converter then adds the sampling error and kT/C noise to each sample, and makes ten decisions, each with the
 comparator's offset and Gaussian noise. A one subtracts the measured weights of half a on the P side and half b on the

@@ -178,3 +178,8 @@ sizing decks of the same models.
   (schematic and layout), the model at typical read an input noise of 0.69 mV and an SNDR of 55.996 dB against the
   56 dB row (signoff sim, model bench, typical, no mismatch). A fault that misses its row by 0.004 dB would pass after
   the smallest change elsewhere, so the model's planted fault is a load resistor with a slipped decimal instead.
+- **The operating point of a tracking phase can fail.** At slow_cold, mismatch sample 1, the fifth of the twelve
+  tracking phases stopped with "Transient op failed, timestep too small" after gmin and source stepping had failed,
+  with the top plates held at the previous sample by `.ic`, and the model run failed. The same phase passed when run
+  on its own. Each phase is now its own ngspice run, and a phase that fails is run again 3 degrees further on, up to
+  three times. The fit takes the phase that was simulated, and a phase that fails three times fails the model run.
