@@ -87,7 +87,9 @@ records: $(VENV)/.plots
 # Offset over 200 mismatch samples at typical, on the extracted core
 offset-200: all
 	$(SIGNOFF) sim signoff/kirs.toml offset --corner typical --samples 200 -j $(JOBS) --out build/offset_200
-	cp build/offset_200/spec/table.md doc/offset_200.md
+	{ echo "# Comparator offset over 200 mismatch samples"; echo; \
+	  echo "Written by make offset-200: the offset testbench at typical, extracted comparator core, schematic bias."; \
+	  echo; cat build/offset_200/spec/table.md; } > doc/offset_200.md
 
 # The tests run in their own environment, so a fresh machine needs nothing but Python.
 $(VENV)/bin/pytest:
