@@ -36,9 +36,16 @@ def read_run(text, count=64):
 
 
 def compare(transistor, modelled):
-    difference = np.asarray(modelled) - np.asarray(transistor)
+    """Differences code by code, and what is left of them once a straight line through the two sets of codes
+    takes out a difference of gain and offset."""
+    transistor, modelled = np.asarray(transistor, float), np.asarray(modelled, float)
+    difference = modelled - transistor
+    middle = 2 ** (model.BITS - 1)
+    slope, intercept = np.polyfit(modelled - middle, transistor - middle, 1)
+    residual = transistor - middle - (slope * (modelled - middle) + intercept)
     return {"largest": int(np.max(np.abs(difference))), "beyond_one": int(np.sum(np.abs(difference) > 1)),
-            "mean": float(np.mean(difference))}
+            "mean": float(np.mean(difference)), "gain_ratio": float(slope),
+            "residual": float(np.max(np.abs(residual)))}
 
 
 def sndr(codes):
@@ -60,7 +67,9 @@ def report(rows, modelled, source, parameters):
         f"Transistor run: {source}. Model parameters: {parameters}.",
         "",
         f"Largest difference {found['largest']} codes, {found['beyond_one']} codes more than one apart, mean difference "
-        f"{found['mean']:+.2f} codes (model less transistor). SNDR over the 64 codes: transistors {sndr(transistor):.1f} dB, "
+        f"{found['mean']:+.2f} codes (model less transistor). A straight line through the two sets of codes gives the "
+        f"transistors a gain {100 * (found['gain_ratio'] - 1):+.2f} % from the model's, and leaves at most "
+        f"{found['residual']:.2f} codes. SNDR over the 64 codes: transistors {sndr(transistor):.1f} dB, "
         f"model {sndr(modelled):.1f} dB. With 64 conversions the two SNDR figures scatter by about 1 dB, so the codes "
         "are compared one by one, and a code more than one away points to a mechanism that the model lacks.",
         "",
@@ -91,6 +100,8 @@ def main(argv=None):
     Path(arguments.page).write_text(text)
     print(f"largest_difference = {found['largest']}")
     print(f"codes_beyond_one = {found['beyond_one']}")
+    print(f"gain_ratio = {found['gain_ratio']:.5f}")
+    print(f"residual_codes = {found['residual']:.3f}")
     return 0
 
 

@@ -36,7 +36,7 @@ def test_garbled_fft_run_fails(text):
 
 def test_compare_counts_codes_beyond_one_in_both_directions():
     found = compare_fft.compare([500, 600, 700, 800], [501, 597, 700, 803])
-    assert found == {"largest": 3, "beyond_one": 2, "mean": pytest.approx(0.25)}
+    assert (found["largest"], found["beyond_one"], found["mean"]) == (3, 2, pytest.approx(0.25))
     assert compare_fft.compare([501, 597, 700, 803], [500, 600, 700, 800])["beyond_one"] == 2
 
 
@@ -49,3 +49,13 @@ def test_records_need_every_corner(tmp_path):
     (tmp_path / "fast_hot").mkdir()
     (tmp_path / "fast_hot" / "parameters.json").write_text(json.dumps(model.ideal_parameters()))
     assert set(records.load(tmp_path)) == {"typical", "slow_cold", "fast_hot"}
+
+
+def test_compare_separates_a_gain_difference_from_the_rest():
+    modelled = [112, 312, 512, 712, 912]
+    transistor = [104, 308, 512, 716, 920]
+    found = compare_fft.compare(transistor, modelled)
+    assert found["gain_ratio"] == pytest.approx(1.02)
+    assert found["residual"] == pytest.approx(0, abs=1e-9)
+    assert found["beyond_one"] == 4
+    assert compare_fft.compare(modelled, transistor)["gain_ratio"] == pytest.approx(1 / 1.02)

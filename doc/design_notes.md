@@ -183,3 +183,12 @@ sizing decks of the same models.
   with the top plates held at the previous sample by `.ic`, and the model run failed. The same phase passed when run
   on its own. Each phase is now its own ngspice run, and a phase that fails is run again 3 degrees further on, up to
   three times. The fit takes the phase that was simulated, and a phase that fails three times fails the model run.
+- **The transistors convert with about 1 % more gain than the model.** In `make fft` (64 conversions at typical,
+  extracted core, bridge delay 1.16 ns) 54 of 64 codes differ from the model's by more than one, by up to 5 codes
+  at the peaks, and the difference grows with the input. A straight line through the two sets of codes gives the
+  transistors 1.01 % more gain and leaves at most 1.26 codes, so gain is the one mechanism that the model lacks at
+  this level of detail. The same difference shows between the convert bench's fitted gain error (3.95 % at typical)
+  and the model's (3.02 %). The model's weights are small-signal shares at the common mode, with the comparator in
+  reset, while in a conversion the top plates swing by up to 0.4 V a side against junction and gate capacitances
+  that depend on voltage, and the comparator is clocked. Not mended: a gain 1 % higher costs the model's reach about
+  8 mV (776 mV at typical) and leaves the -1 dBFS tone (713 mV) inside it, and SNDR does not depend on gain.
