@@ -355,13 +355,14 @@ def simulate(deck, folder, header, netlist, levels=(), defines=None, name=None):
     includes += [ROOT / "spice" / level for level in levels]
     run = folder / f"model_{name or source.stem}.sp"
     run.write_text("\n".join([f"* KIRS model run of {source.name}"] + [f".include {path}" for path in includes] + body + [".end", ""]))
-    log = run.with_suffix(".log")
-    with open(log, "w") as output:
+    # ngspice's notes go to stderr, unbuffered, and would land in the middle of a printed line of a shared log.
+    log, notes = run.with_suffix(".log"), run.with_suffix(".err")
+    with open(log, "w") as output, open(notes, "w") as messages:
         command = ["ngspice", "-b"] + [f"-D{key}={value}" for key, value in (defines or {}).items()] + [str(run)]
-        done = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        done = subprocess.run(command, cwd=folder, stdout=output, stderr=messages)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or ERRORS.search(text):
-        raise ModelError(f"{run.name} failed at the block run, see {log}")
+    if done.returncode != 0 or ERRORS.search(text) or ERRORS.search(notes.read_text(errors="replace")):
+        raise ModelError(f"{run.name} failed at the block run, see {log} and {notes}")
     return text
 
 

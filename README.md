@@ -129,8 +129,9 @@ The figures are:
 | metastability_rate | density of the comparator input near zero times the width of the input band that resolves too late |
 | delay_agreement_pct | model delay at 1 mV against the transistor delay at 1 mV of the same run |
 
-A model run takes about 3 minutes at typical and 4 at slow_cold on one core: 15 s of weights, 5 s of noise, a
-minute of comparator decisions and two minutes of tracking phases. `python3 model/kirs_model.py --parameters FILE
+A model run takes 3.5 to 4 minutes on one core (203 to 252 s a run in the CI run named under Results, with seven
+runs sharing the machine): about 15 s of weights, 5 s of noise, a minute of comparator decisions and two minutes of
+tracking phases. `python3 model/kirs_model.py --parameters FILE
 --inputs INPUTS --noise off` converts a list of inputs (one differential voltage a line, with its slope in V/s as an
 optional second column) on the parameters that a run saved in its folder (parameters.json).
 
@@ -167,7 +168,7 @@ thread, in the CI run named under Results, where six runs share the machine.
 | rules (drawn core) | layout/rules.py on the GDS of kirs_comparator | lu_b_violations, wide_metal_violations, lu_b_nplus_areas | seconds |
 | logic | kirs_sar in Icarus beside its reference model, with holds of 8 and 64 cycles. Random decisions, then an ideal comparator on the DAC lines (end codes, alternating codes, random codes), then pd in both phases of every cycle with the clock running and with it stopped at once, pd again during the hold, pd pulses between two edges, rst_n in every cycle and rst_n during power-down | failures, conversions | seconds |
 | logic_reset | kirs_sar in Icarus from rst_n low at time 0, with pd low or high, comp 0, 1 or unknown, and the clock running or stopped at either level. Release, conversions, power-down with the clock running and then stopped, and power-down with the clock stopped at once | unknown_outputs | seconds |
-| model | model/kirs_model.py and its four block runs (see Converter model) | sndr_db, sndr_half_dbfs_db, reach_mv, dnl_lsb, inl_lsb, decision_error_rate, metastability_rate, delay_agreement_pct | 3 |
+| model | model/kirs_model.py and its four block runs (see Converter model) | sndr_db, sndr_half_dbfs_db, reach_mv, dnl_lsb, inl_lsb, decision_error_rate, metastability_rate, delay_agreement_pct | 3.5 to 4 |
 | fft (outside CI) | kirs_adc with kirs_sar in d_cosim, 64 conversions of a tone with 31 cycles in them at -1 dBFS, started from reset | codes, tone value and slope at each sampling instant | about 60 |
 | flow | kirs_sar through the kit's stock OpenROAD flow (flow/config.mk, flow/kirs_sar.sdc), then OpenSTA at the slow and fast libraries | slack_slow_ns, slack_fast_ns, route_violations, clock_to_output_ns | 1 |
 

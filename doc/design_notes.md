@@ -192,3 +192,8 @@ sizing decks of the same models.
   reset, while in a conversion the top plates swing by up to 0.4 V a side against junction and gate capacitances
   that depend on voltage, and the comparator is clocked. Not mended: a gain 1 % higher costs the model's reach about
   8 mV (776 mV at typical) and leaves the -1 dBFS tone (713 mV) inside it, and SNDR does not depend on gain.
+- **ngspice's notes broke a printed line.** In a whole CI run one model run (typical, mismatch sample 1) failed
+  because its weights log read `weight a 6 0.Note: Starting dynamic gmin stepping`: the model sent ngspice's stdout
+  and stderr to one file, and a note on the unbuffered stderr landed in the middle of a number. The other 17 model
+  runs of that CI run passed (SNDR 58.66 to 59.61 dB). The model now keeps stderr in a file of its own and fails
+  on an error in either.
