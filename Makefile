@@ -77,12 +77,13 @@ fft: all
 
 # Records too long for CI and the datasheet's curves, from the model runs of a whole signoff run
 MODEL_RUNS ?= build/signoff/kirs/spec/model
+RUN_NAME ?= $(MODEL_RUNS)
 $(VENV)/.plots: $(VENV)/bin/pytest
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check matplotlib
 	touch $@
 
 records: $(VENV)/.plots
-	$(VENV)/bin/python model/records.py $(MODEL_RUNS) doc/model_records.md --plots doc/plots
+	$(VENV)/bin/python model/records.py $(MODEL_RUNS) doc/model_records.md --plots doc/plots --run "$(RUN_NAME)"
 
 # Offset over 200 mismatch samples at typical, on the extracted core
 offset-200: all

@@ -41,10 +41,10 @@ def enob(sndr):
     return (sndr - 1.76) / 6.02
 
 
-def page(runs, folder):
+def page(runs, source):
     lines = ["# Model records", "",
-             "These records come from model/kirs_model.py on the block results of the model runs in "
-             f"{folder} (`make records`). The block results are simulations of the extracted comparator core and of "
+             f"These records come from model/kirs_model.py (`make records`) on the block results of the {len(runs)} "
+             f"model runs of {source}. The block results are simulations of the extracted comparator core and of "
              "the schematic switch, array and bias at each corner. Comparator noise is an estimate from .noise. The "
              "sampling error was measured at -1 dBFS near Nyquist and is applied as a polynomial in level and slope, "
              "so figures far from that tone extrapolate it.", ""]
@@ -143,10 +143,11 @@ def main(argv=None):
     parser.add_argument("runs", help="signoff folder of the model bench, with one folder a run")
     parser.add_argument("page", help="Markdown record to write")
     parser.add_argument("--plots", help="folder for the datasheet's PNG curves")
+    parser.add_argument("--run", help="words that name the run, in place of the folder")
     arguments = parser.parse_args(argv)
     try:
         runs = load(arguments.runs)
-        text = page(runs, arguments.runs)
+        text = page(runs, arguments.run or arguments.runs)
         if arguments.plots:
             plots(runs, arguments.plots)
     except (model.ModelError, OSError, KeyError, ValueError) as error:

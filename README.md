@@ -2,11 +2,11 @@
 
 KIRS is a 10-bit, 5 MS/s fully differential SAR converter on IHP SG13G2, built from 1.2 V sg13_lv devices. It serves
 the sensor channels of a wearable health monitor that sits beside a busy processor and radio, and it sleeps between
-sensor bursts. Its comparator keeps its decisions while digital logic switches on the same clock edge. The defence is
-balance: both halves of the signal path are drawn and loaded alike, so supply, ground and substrate bounce arrive as
-common mode, and every testbench carries a lumped substrate network driven by 64 switching kit inverters. The
-comparator core is drawn, checked and extracted, and every comparator and converter figure below comes from its
-extraction.
+sensor bursts. The datasheet is doc/datasheet.md. Its comparator keeps its decisions while digital logic switches on
+the same clock edge. The defence is balance: both halves of the signal path are drawn and loaded alike, so supply,
+ground and substrate bounce arrive as common mode, and every testbench carries a lumped substrate network driven by
+64 switching kit inverters. The comparator core is drawn, checked and extracted, and every comparator and converter
+figure below comes from its extraction.
 
 ```
  vinp --[100 ohm]--> kirs_tgate --> top_p ==+== kirs_cdac (P) <== ctl_pa/pb[9:1]
@@ -24,13 +24,12 @@ for the whole conversion. Full scale is 0.8 V differential, and one LSB is 1.562
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of main with shared/ beside it and an empty HOME,
-on 2026-12-25 (signoff 1.6c, 1969 s for the whole run on 8 cores, all three configurations side by side). The
-comparator is the drawn kirs_comparator, extracted with capacitance only, in every bench. kirs_bias, kirs_tgate and
-kirs_cdac are schematics with estimated wire loads, and the logic runs as RTL in d_cosim. Nothing here comes from the
-model, which is not built yet. The verdicts were SIGNOFF PASS for signoff/kirs_comparator.toml and
-signoff/kirs_crossings.toml, and SIGNOFF OPEN for signoff/kirs.toml, where every row with a bench is met and the rows
-in signoff/pending, whose parts are not built yet, are not measured.
+Every figure below comes from one whole `.ci/run` on a clean clone of main (commit 1229f03) with shared/ beside it
+and an empty HOME, on 2026-12-26 (signoff 1.6c, all three configurations side by side on 8 cores), unless the row
+says otherwise. The run took 2618 s and exited 0, with SIGNOFF PASS for all three configurations and 248 tests
+passed. The comparator is the drawn kirs_comparator, extracted with capacitance only, in every testbench and in the
+model's comparator runs. kirs_bias, kirs_tgate and kirs_cdac are schematics with estimated wire loads, and the logic
+runs as RTL in d_cosim. The datasheet, doc/datasheet.md, gives the same figures as an integrator reads them.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -45,17 +44,20 @@ in signoff/pending, whose parts are not built yet, are not measured.
 | active_current | convert.active_current_ua | at most 350 uA | 60.2 | (40.9) | (88.6) | met (extracted core) |
 | powerdown_current (DR2) | convert.powerdown_current_ua | at most 1.0 uA | (0.044) | (0.027) | 0.535 | met (extracted core) |
 | bias_startup | startup.settle_ns | at most 1000 ns | 94.3 | 110.8 | 84.0 | met (schematic bias) |
-| sndr | model.sndr_db | at least 56 dB | | | | pending: the model is not built |
-| model_delay_agreement | model.delay_agreement_pct | at most 20 % | | | | pending: the model is not built |
-| model_dnl, model_error_rate, model_metastability_rate | model.* | stretch, no limit | | | | not measured: the model is not built |
-| logic_bench | logic.failures | at most 0 | | | | built after this run; 0 in `signoff sim` |
-| logic_reset | logic_reset.unknown_outputs | at most 0 | | | | built after this run; 0 in `signoff sim` |
-| logic_slack_slow, logic_slack_fast | flow.slack_*_ns | at least 0 ns | | | | pending: the flow is not built |
-| logic_route_violations | flow.route_violations | at most 0 | | | | pending: the flow is not built |
+| sndr | model.sndr_db | at least 56 dB, 5 seeds | 58.83 to 59.30 | 59.11 to 59.49 | 58.66 to 59.14 | met (model) |
+| model_delay_agreement | model.delay_agreement_pct | at most 20 % | 0.09 | (7.07) | (2.21) | met (model against the extracted core) |
+| model_dnl | model.dnl_lsb | stretch, no limit | 0.003 | 0.003 | 0.004 | printed (model, no mismatch) |
+| model_error_rate | model.decision_error_rate | stretch, no limit | 0.015 | 0.014 | 0.017 | printed (model) |
+| model_metastability_rate | model.metastability_rate | stretch, no limit | 3.4e-68 | 1.8e-36 | 3.0e-81 | printed (model) |
+| logic_bench | logic.failures | at most 0 | 0 (939 conversions) | | | met (RTL) |
+| logic_reset | logic_reset.unknown_outputs | at most 0 | 0 | | | met (RTL) |
+| logic_slack_slow | flow.slack_slow_ns | at least 0 ns | 0.285 | | | met (routed, slow library) |
+| logic_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.121 | | | met (routed, fast library) |
+| logic_route_violations | flow.route_violations | at most 0 | 0 | | | met (routed) |
 | core_decision_delay (kirs_comparator.toml) | delay.delay_1mv_ns | at most 3 ns | 0.764 | 1.353 | 0.570 | met (extracted core) |
 
 Rows of the project's own, for the findings of the design review (doc/design_review.rst), the crossings
-(doc/crossings.md) and the rule script:
+(doc/crossings.md), the model's planted fault and the rule script:
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
@@ -68,19 +70,29 @@ Rows of the project's own, for the findings of the design review (doc/design_rev
 | bias_ramp (DR8) | startup.ramp_current_ratio | at least 0.5 | 1.000 | 1.000 | 1.000 | met (schematic bias) |
 | bias_floor (R3) | startup.bias_current_ua | at least 3.3 uA | 10.12 | 6.72 | 15.18 | met (schematic bias) |
 | immunity_mismatch (S2) | immunity.decision_errors | at most 0 errors, 5 seeds | 0 | 0 | 0 | met (extracted core) |
+| sndr_typical | model.sndr_db | at least 56 dB | 59.47 | | | met (model), the row of the planted model fault |
 | tail_margin (kirs_crossings.toml) | noise.tail_margin_mv | at least 50 mV | ss, 1.08 V, 85 C: 76.6 | | | met (extracted core) |
 | lu_b, wide_metal_spacing (kirs_comparator.toml) | rules.*_violations | at most 0 | 0, 0 | | | met (drawn core) |
 
 Figures in brackets are measured by the same runs at corners where the specification gives no limit. The power-down
 row is judged at fast_hot alone, as the specification gives it, and the active current at typical alone. Other
 figures of the same runs: the reference draws 8.29, 9.01, 7.58 uA on average over the conversions, the preamplifier
-gain is 5.19, 4.96, 5.22, the bias current is 10.1, 6.7, 15.2 uA, the converter's offset is -0.09, -0.06, -0.04 LSB, the
-sampler's distortion read just before the last comparator edge is -74.1, -74.9, -74.3 dB and its settling error is at most
-0.0010 LSB (typical, slow_cold and fast_hot in that order).
+gain is 5.19, 4.96, 5.22, the bias current is 10.1, 6.7, 15.2 uA, the converter's offset is -0.09, -0.06, -0.04 LSB,
+and the model gives an SNDR at -0.5 dBFS of 59.85, 60.08, 59.74 dB and a reach of 776.5, 777.3, 775.6 mV without
+mismatch (typical, slow_cold and fast_hot in that order). The four planted faults were all caught: a bias resistor
+with a slipped decimal (input_noise), a guard ring on the wrong net (LVS of kirs_comparator), a decision written one
+bit off in kirs_sar (logic_bench), and a top-plate routing load with a slipped decimal in the array's generator
+(sndr_typical, 32.7 dB).
 
-The convert bench took 25 minutes a corner in that run (20 minutes alone), with the logic in d_cosim, against the
-plan's budget of 8 minutes, and it sets the time of the whole run. The faster run settings that were tried did not
-keep every current within 2 % at every corner, so they were not kept (doc/design_notes.md).
+Records outside CI: the offset over 200 mismatch samples at typical is 3.26 mV (doc/offset_200.md, `make
+offset-200`), the model's sweeps and linearity are in doc/model_records.md (`make records` on the model runs of the
+CI run above), and 64 transistor conversions of a tone compared code by code with the model are in
+doc/model_vs_transistors.md (`make fft`). That comparison found the one mechanism that the model lacks at this level:
+the transistors convert with 1.0 % more gain than the model's small-signal weights give (doc/design_notes.md).
+
+The convert bench takes about 25 minutes a corner in CI, against the plan's budget of 8 minutes, and sets the time
+of the whole run. The faster run settings that were tried did not keep every current within 2 % at every corner, so
+they were not kept (doc/design_notes.md).
 
 ## Drawn comparator core
 
@@ -129,7 +141,7 @@ The figures are:
 | metastability_rate | density of the comparator input near zero times the width of the input band that resolves too late |
 | delay_agreement_pct | model delay at 1 mV against the transistor delay at 1 mV of the same run |
 
-A model run takes 3.5 to 4 minutes on one core (203 to 252 s a run in the CI run named under Results, with seven
+A model run takes 3.5 to 4 minutes on one core (200 to 295 s a run in the CI run named under Results, with seven
 runs sharing the machine): about 15 s of weights, 5 s of noise, a minute of comparator decisions and two minutes of
 tracking phases. `python3 model/kirs_model.py --parameters FILE
 --inputs INPUTS --noise off` converts a list of inputs (one differential voltage a line, with its slope in V/s as an

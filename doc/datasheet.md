@@ -1,0 +1,178 @@
+# KIRS datasheet
+
+KIRS is a 10-bit, 5 MS/s fully differential SAR analog-to-digital converter for IHP SG13G2, built from 1.2 V sg13_lv
+devices. It is made for sensor channels that sit beside a busy processor and radio: its comparator keeps its decisions
+while logic on the same die switches on the same clock edge, and it sleeps between bursts at under a microampere.
+The IP has two parts, the analog core kirs_adc (spice/kirs_adc.sp, with its comparator drawn in
+layout/kirs_comparator.py) and its conversion control kirs_sar (rtl/kirs_sar.sv), which is synthesised with the rest
+of the digital logic.
+
+A conversion takes 12 cycles of a 60 MHz bit clock. The inputs are tracked for 25 ns onto two 1024-unit cap_cmim
+arrays of about 2.3 pF, and ten decisions follow, MSB first. The arrays are split in halves, so every decision moves
+one top plate down and the other up, and the comparator input stays at the 0.65 V input common mode. The code is
+offset binary, with 512 just above zero.
+
+## Pins
+
+The pins of the IP as an integrator wires it. kirs_sar drives the control inputs of kirs_adc (sample, comp_en and the
+36 DAC lines) and reads comp, and these nets stay inside the IP.
+
+| Pin | Part | Direction | Function |
+|---|---|---|---|
+| vinp, vinn | kirs_adc | analog in | Differential input, common mode 0.65 V, full scale plus and minus 0.8 V differential |
+| vref | kirs_adc | analog in | 0.8 V reference for the DAC drivers, about 8 uA on average |
+| vdd, vss | kirs_adc | supply | Analog supply, 1.08 to 1.32 V, and its ground |
+| vsub | kirs_adc | bias | Substrate tie of the guard rings, to the analog ground at one point |
+| clk | both | in | 60 MHz bit clock, 50 % duty cycle. It may stop while pd is high |
+| pd | both | in | Power-down, high to sleep. Takes effect at once, with or without the clock |
+| rst_n | kirs_sar | in | Asynchronous reset, active low |
+| data[9:0] | kirs_sar | out | Code of the last conversion, offset binary |
+| valid | kirs_sar | out | High for one clock cycle when data is new |
+| ready | kirs_sar | out | High once the wake-up hold after reset or power-down has ended |
+
+kirs_sar's registers change on the falling edge of clk. data and valid change on the falling edge of cycle 11, so a
+system that samples them on a rising edge sees them half a cycle later.
+
+## Timing
+
+One conversion, with the cycle number of each rising edge of clk:
+
+```
+cycle      0     1     2     3     4          10    11    0
+clk      _/‾\_/‾\_/‾\_/‾\_/‾\_/ ... \_/‾\_/‾\_/‾\_
+sample   _/‾‾‾‾‾‾‾‾\__________________________________/‾‾
+comp_en  ___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+decision             d1    d2    d3         d9    d10
+DAC bit                  9     8     7           1
+valid    __________________________________________/‾‾‾‾\
+data     ==========================================X new ==
+```
+
+| Event | Time |
+|---|---|
+| Tracking, sample high | rising edge of cycle 0 to falling edge of cycle 1, 25 ns |
+| Decision j (1 to 10) | comparator clocked on the rising edge of cycle j + 1, read on its falling edge |
+| DAC bit 10 - j moves | from the falling edge after decision j, within 1.5 ns (flow constraint), then settles |
+| data, valid | falling edge of cycle 11, valid high for one cycle |
+| Latency | 11.5 clock cycles from the end of tracking to valid |
+
+Power-down and wake-up:
+
+```
+pd       ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________________________________
+clk      _/‾\_/‾\_/‾\_   (may stop)   _/‾\_/‾\_/‾\_ ... _/‾\_/‾\_/‾\_/‾\_/‾\_
+sample   ___/‾\_ cleared at once ___________________________________/‾‾‾‾‾‾
+ready    ‾‾‾\_________________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾
+                                      |<--- 64 cycles, 1.07 us --->| first conversion
+```
+
+While pd is high the bias, the preamplifier tail and the comparator clock are off, sample and comp_en are low and no
+internal node toggles. pd clears the conversion at once, even with the clock stopped in the same cycle, and data keeps
+the last code. After pd falls, the release passes a two-stage synchroniser, and conversions are held for 64 cycles of
+clk in all (1.07 us at 60 MHz) while the bias settles. ready then rises, and the first conversion is correct at every
+corner. rst_n low has the same effect and also clears data.
+
+## Electrical characteristics
+
+Every figure below comes from one of three runs, named in the last column:
+
+- CI: one whole `.ci/run` on a clean clone of commit 1229f03, 2026-12-26, 8 cores. Typical is tt, 1.2 V, 27 C,
+  slow_cold is ss, 1.08 V, -20 C, and fast_hot is ff, 1.32 V, 85 C, with the resistor and capacitor corners to match.
+  Mismatch figures use five fixed seeds at each corner (thirty at typical for the offset).
+- offset-200: `make offset-200`, 200 mismatch samples at typical, 2026-12-25.
+- flow: the flow bench of the same CI run, kirs_sar through the stock OpenROAD flow at the kit's slow and fast
+  libraries.
+
+The netlist is named beside the run. "Extracted" means the drawn comparator core extracted with capacitance only,
+with kirs_bias, kirs_tgate and kirs_cdac as schematics with estimated wire loads. "Model" means model/kirs_model.py on
+block runs of those same netlists at that corner and seed. Min and max are taken over the three corners and, where
+the row says so, the mismatch samples. Typ is typical without mismatch.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run, netlist |
+|---|---|---|---|---|---|---|
+| Resolution | | | 10 | | bit | design |
+| Conversion rate | clk at 60 MHz, 12 cycles | | 5 | | MS/s | design |
+| Full scale | differential | | plus and minus 0.8 | | V | design |
+| Input common mode | | | 0.65 | | V | design |
+| Supply vdd | | 1.08 | 1.2 | 1.32 | V | specification |
+| Reference vref | | | 0.8 | | V | specification |
+| Temperature | | -20 | | 85 | C | specification |
+| SNDR | 2.4997 MHz tone, -1 dBFS of 0.8 V, 3 corners without mismatch and with 5 mismatch samples each | 58.66 | 59.47 | 59.61 | dB | CI, model |
+| SNDR | as above, -0.5 dBFS | 59.17 | 59.85 | 60.08 | dB | CI, model |
+| ENOB | from the SNDR at -1 dBFS | 9.45 | 9.59 | 9.61 | bit | CI, model |
+| DNL | codes 1 to 1022, mismatch samples | | 0.003 | 0.32 | LSB | CI, model |
+| INL | end points, mismatch samples | | 0.004 | 0.31 | LSB | CI, model |
+| Reach | largest input that lands inside the codes, mismatch samples | 768.8 | 776.5 | 777.3 | mV | CI, model |
+| Gain error | fitted gain against 1/1.5625 mV, codes larger | 3.39 | 3.95 | 4.67 | % | CI, extracted |
+| Converter offset | fitted line, no mismatch | -0.09 | -0.09 | -0.04 | LSB | CI, extracted |
+| Comparator offset | sigma, 30 samples at typical | | 3.41 | | mV | CI, extracted |
+| Comparator offset | sigma, 200 samples at typical | | 3.26 | | mV | offset-200, extracted |
+| Comparator input noise | estimate from .noise | 0.272 | 0.292 | 0.320 | mV rms | CI, extracted |
+| Decision delay | 1 mV beyond the trip point, worse polarity | 0.571 | 0.759 | 1.352 | ns | CI, extracted |
+| Decision error rate | share of a million decisions, noise included | 0.014 | 0.015 | 0.017 | | CI, model |
+| Metastability rate | decisions unresolved at the falling edge | | 3e-68 | 2e-35 | | CI, model |
+| Sampling distortion | THD of held samples, 2.34 MHz, -1 dBFS | -75.4 | -74.2 | -74.2 | dB | CI, extracted comparator, schematic switch and array |
+| Wrong codes | 15 levels, 3 corners | | 0 | 0 | codes | CI, extracted |
+| Supply current, converting | vdd, mean over conversions, reference excluded | 40.9 | 60.2 | 88.6 | uA | CI, extracted |
+| Reference current | vref, mean over conversions | 7.57 | 8.29 | 9.01 | uA | CI, extracted |
+| Supply current, power-down | vdd, clock stopped | 0.027 | 0.044 | 0.535 | uA | CI, extracted |
+| Bias settling | to 1 % after pd falls, or after a 10 us supply ramp | 84.0 | 94.3 | 110.8 | ns | CI, schematic bias |
+| Wake-up hold | pd falling to the first sample | | 64 | | cycles | design (1.07 us at 60 MHz) |
+| Logic setup and hold slack | slow library, 5 % derate | | 0.285 | | ns | flow |
+| Logic setup and hold slack | fast library, 5 % derate | | 0.121 | | ns | flow |
+| Logic clock-to-output | falling clk to the latest ctl line, slow library with derate | | 1.16 | | ns | flow |
+
+The offset of the converter follows the comparator's trip point, so with mismatch it is a few LSB (6.6 mV at most
+over the fifteen model samples). The comparator's metastability rate is computed from the density of its input near
+zero, because with a fitted regeneration constant of 35 to 87 ps no decision of a million comes near it.
+
+Power and figures of merit at each corner, from the converting supply current and the reference current of the CI
+run and the model's SNDR at -1 dBFS without mismatch. The Walden figure is P/(2^ENOB fs), and the Schreier figure is
+SNDR + 10 log10(fs/2/P).
+
+| Corner | vdd power (uW) | vref power (uW) | Total (uW) | SNDR (dB) | Walden (fJ/step) | Schreier (dB) |
+|---|---|---|---|---|---|---|
+| typical | 72.3 | 6.6 | 78.9 | 59.47 | 20.5 | 164.5 |
+| slow_cold | 44.2 | 7.2 | 51.4 | 59.61 | 13.2 | 166.5 |
+| fast_hot | 116.9 | 6.1 | 123.0 | 59.23 | 32.9 | 162.3 |
+
+The vdd current includes kirs_adc's interface buffers and clock gate, but not kirs_sar, which runs as RTL in the
+converter testbench. OpenROAD's vectorless estimate for the routed kirs_sar at 60 MHz, with its default switching
+activity, is 0.26 mW at the slow library and 0.39 mW at the fast one (flow run of 2026-12-25, report_power of the
+finished design). It is an estimate of the kind that overstates a control block whose registers mostly hold, and it
+is not in the figures of merit.
+
+## Curves
+
+Decision delay against overdrive, worse polarity, on the extracted comparator core at the three corners, from the
+comparator runs of the model bench. The dotted lines are the model's fit t = t0 + tau ln(0.1 V/V), made without the
+1 mV point.
+
+![Decision delay against overdrive](plots/delay_vs_overdrive.png)
+
+SNDR from the model against input amplitude near Nyquist, and against input frequency at -1 dBFS, with the block
+results of each corner and no mismatch:
+
+![Model SNDR](plots/sndr.png)
+
+DNL and end-point INL from the model, with the bit weights of one mismatch sample measured at typical:
+
+![Model DNL and INL](plots/dnl_inl.png)
+
+The drawn comparator core (23 um by 120 um), preamplifier at the bottom, StrongARM latch and SR latch above it, each
+group in its own guard ring:
+
+![kirs_comparator layout](kirs_comparator.png)
+
+The curves are made by `make records` (model/records.py) from the model runs of the run named above, and the layout
+plot by `make layout-png`. doc/model_records.md holds the same sweeps as tables.
+
+## Integration notes
+
+- Feed the inputs from a source of 100 ohm or less per side. The switches track for 25 ns, and the testbenches use
+  100 ohm.
+- Decouple vref close to the IP. The testbenches reach it through 5 ohm, and it carries the DAC's switching charge.
+- The testbenches place 64 switching inverters 30 um from the comparator's guard ring, on their own supply. Keep
+  logic at least that far away, and keep vsub tied to the analog ground only.
+- The comparator offset (sigma 3.4 mV) is not trimmed. It appears as a converter offset of a few LSB and
+  costs reach on one side.
