@@ -17,7 +17,7 @@ build/sar/kirs_sar_cosim.vvp: rtl/kirs_sar.sv bench/kirs_sar_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
-# The logic's own testbenches, as signoff runs them
+# The logic's own testbenches. signoff runs these targets too.
 LOGIC_BENCH = bench/logic/kirs_sar_model.sv bench/logic/kirs_sar_harness.sv bench/logic/kirs_sar_tb.sv
 
 logic-bench: rtl/kirs_sar.sv $(LOGIC_BENCH)
@@ -69,10 +69,9 @@ model: all
 	$(SIGNOFF) sim signoff/kirs.toml model --corner typical --samples 0 -j 1 --out build/model
 
 # 64 conversions of a tone on transistors (about an hour), then the model on the same sampled inputs
-fft: all
+fft: model
 	$(SIGNOFF) sim signoff/kirs.toml fft --corner typical -j 1 --out build/fft
-	$(SIGNOFF) sim signoff/kirs.toml model --corner typical --samples 0 -j 1 --out build/fft_model
-	python3 model/compare_fft.py build/fft/spec/fft/typical/run.log build/fft_model/spec/model/typical/parameters.json \
+	python3 model/compare_fft.py build/fft/spec/fft/typical/run.log build/model/spec/model/typical/parameters.json \
 	    doc/model_vs_transistors.md
 
 # Records too long for CI and the datasheet's curves, from the model runs of a whole signoff run

@@ -34,6 +34,7 @@ CHECK_OVERDRIVE = 1e-3
 # tone and error-rate runs
 TONE_POINTS = 16384
 TONE_CYCLES = 8191
+TONE_FREQUENCY = TONE_CYCLES / TONE_POINTS * F_SAMPLE
 TONE_PHASE = 0.3
 ERROR_CONVERSIONS = 100_000
 
@@ -289,7 +290,6 @@ def reach_v(values):
 
 def figures(values, seed=1):
     converter = Converter(values, seed=seed)
-    frequency = TONE_CYCLES / TONE_POINTS * F_SAMPLE
     results = {}
     for name, dbfs in (("sndr_db", -1.0), ("sndr_half_dbfs_db", -0.5)):
         level, slope = tone(TONE_POINTS, TONE_CYCLES, amplitude(dbfs))
@@ -299,7 +299,7 @@ def figures(values, seed=1):
     angle = converter.random.uniform(0, 2 * math.pi, ERROR_CONVERSIONS)
     peak = amplitude(-1.0)
     record = []
-    converter.convert(peak * np.sin(angle), peak * 2 * math.pi * frequency * np.cos(angle), record)
+    converter.convert(peak * np.sin(angle), peak * 2 * math.pi * TONE_FREQUENCY * np.cos(angle), record)
     inputs = np.concatenate([entry[0] for entry in record])
     wrong = np.concatenate([entry[1] for entry in record])
     late = np.concatenate([entry[2] for entry in record])
@@ -320,13 +320,14 @@ def figures(values, seed=1):
     results["ktc_uv_rms"] = 1e6 * values["ktc_v"]
     results["tau_ps"] = 1e12 * values["tau_s"]
     results["t0_ps"] = 1e12 * values["t0_s"]
-    results["gain_error_pct"] = 100 * (LSB * (2**BITS - 2) / (lower_span(values)) - 1)
+    results["gain_error_pct"] = gain_error_pct(values)
     return results
 
 
-def lower_span(values):
+def gain_error_pct(values):
+    """Gain in codes a volt over the ideal 1/LSB, from the first and last code edges."""
     lower, _ = transitions(values)
-    return lower[-1] - lower[1]
+    return 100 * (LSB * (2**BITS - 2) / (lower[-1] - lower[1]) - 1)
 
 
 def metastability_rate(inputs, level, band=LSB / 4):
@@ -398,7 +399,7 @@ def block_parameters(folder):
     noise = read_noise(simulate(ROOT / "bench" / "noise.sp", folder, header, netlist))
     comparator = read_comparator(simulate(DECKS / "comparator.sp", folder, header, netlist))
     held = read_sampling("\n".join(track(folder, header, netlist)))
-    sampling = {"points": held, "amplitude": amplitude(-1.0), "frequency": TONE_CYCLES / TONE_POINTS * F_SAMPLE}
+    sampling = {"points": held, "amplitude": amplitude(-1.0), "frequency": TONE_FREQUENCY}
     return parameters(comparator, noise, weights, sampling, vref, temp_c)
 
 

@@ -41,7 +41,7 @@ def enob(sndr):
     return (sndr - 1.76) / 6.02
 
 
-def page(runs, source):
+def page(runs, swept, source):
     lines = ["# Model records", "",
              f"These records come from model/kirs_model.py (`make records`) on the block results of the {len(runs)} "
              f"model runs of {source}. The block results are simulations of the extracted comparator core and of "
@@ -53,8 +53,8 @@ def page(runs, source):
               "| Run | " + " | ".join(f"{dbfs:g} dBFS" for dbfs in AMPLITUDES_DBFS) + " |",
               "|---|" + "---|" * len(AMPLITUDES_DBFS)]
     frequency_rows = []
-    for name, values in runs.items():
-        by_amplitude, by_frequency = sweeps(values)
+    for name in runs:
+        by_amplitude, by_frequency = swept[name]
         lines.append(f"| {name} | " + " | ".join(f"{sndr:.1f}" for _, sndr in by_amplitude) + " |")
         frequency_rows.append(f"| {name} | " + " | ".join(f"{sndr:.1f}" for _, sndr in by_frequency) + " |")
     lines += ["", "## SNDR against input frequency", "", "Tone at -1 dBFS of 0.8 V.", "",
@@ -67,9 +67,8 @@ def page(runs, source):
     for name, values in runs.items():
         dnl, inl = model.linearity(values)
         missing = int(np.sum(dnl <= -0.999))
-        gain = 100 * (model.LSB * (2**model.BITS - 2) / model.lower_span(values) - 1)
         lines.append(f"| {name} | {np.max(np.abs(dnl)):.3f} | {np.max(np.abs(inl)):.3f} | {missing} | "
-                     f"{1e3 * model.reach_v(values):.1f} | {gain:.2f} |")
+                     f"{1e3 * model.reach_v(values):.1f} | {model.gain_error_pct(values):.2f} |")
 
     lines += ["", "## Decision delay against overdrive", "",
               "Worse polarity, from the comparator block run of each model run (extracted core).", "",
@@ -81,7 +80,7 @@ def page(runs, source):
     return "\n".join(lines) + "\n"
 
 
-def plots(runs, folder):
+def plots(runs, swept, folder):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -108,7 +107,7 @@ def plots(runs, folder):
 
     figure, (left, right) = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=110)
     for corner in CORNERS:
-        by_amplitude, by_frequency = sweeps(runs[corner])
+        by_amplitude, by_frequency = swept[corner]
         left.plot([dbfs for dbfs, _ in by_amplitude], [sndr for _, sndr in by_amplitude], style[corner], label=corner, markersize=4)
         right.plot([frequency / 1e6 for frequency, _ in by_frequency], [sndr for _, sndr in by_frequency], style[corner], label=corner, markersize=4)
     left.set_xlabel("input amplitude (dBFS)")
@@ -147,9 +146,10 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         runs = load(arguments.runs)
-        text = page(runs, arguments.run or arguments.runs)
+        swept = {name: sweeps(values) for name, values in runs.items()}
+        text = page(runs, swept, arguments.run or arguments.runs)
         if arguments.plots:
-            plots(runs, arguments.plots)
+            plots(runs, swept, arguments.plots)
     except (model.ModelError, OSError, KeyError, ValueError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
