@@ -35,7 +35,7 @@ rinp vinp_src vinp 100
 rinn vinn_src vinn 100
 
 * converter, its interface lines from the logic bridges
-xadc vinp vinn vref vdda vssa vsub clk pd sample_l comp_en_l
+xadc vinp vinn vref vdda vssa vsub clk pd pd sample_l comp_en_l
 + ctl_pa9_l ctl_pa8_l ctl_pa7_l ctl_pa6_l ctl_pa5_l ctl_pa4_l ctl_pa3_l ctl_pa2_l ctl_pa1_l
 + ctl_pb9_l ctl_pb8_l ctl_pb7_l ctl_pb6_l ctl_pb5_l ctl_pb4_l ctl_pb3_l ctl_pb2_l ctl_pb1_l
 + ctl_na9_l ctl_na8_l ctl_na7_l ctl_na6_l ctl_na5_l ctl_na4_l ctl_na3_l ctl_na2_l ctl_na1_l

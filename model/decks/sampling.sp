@@ -31,7 +31,7 @@ rinn inn_src vinn 100
 
 * converter in its sampling state, comparator clock stopped
 vpd pd 0 0
-xadc vinp vinn vref vdda vssa vsub clk pd sample vssa
+xadc vinp vinn vref vdda vssa vsub clk pd pd sample vssa
 + vssa vssa vssa vssa vssa vssa vssa vssa vssa vdda vdda vdda vdda vdda vdda vdda vdda vdda
 + vssa vssa vssa vssa vssa vssa vssa vssa vssa vdda vdda vdda vdda vdda vdda vdda vdda vdda
 + comp kirs_adc

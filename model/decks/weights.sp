@@ -59,7 +59,7 @@ vnb1 nb1 0 {vdd}
 vsample sample 0 0
 vcomp_en comp_en 0 0
 vpd pd 0 0
-xadc vinp vinn vref vdda vssa vsub bclk pd sample comp_en
+xadc vinp vinn vref vdda vssa vsub bclk pd pd sample comp_en
 + pa9 pa8 pa7 pa6 pa5 pa4 pa3 pa2 pa1
 + pb9 pb8 pb7 pb6 pb5 pb4 pb3 pb2 pb1
 + na9 na8 na7 na6 na5 na4 na3 na2 na1
