@@ -4,8 +4,9 @@
 + raw_valid raw_ready data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid ready
 
 * Thick-oxide header, off while pd is high. It leaks about 0.01 nA/um at fast_hot, against 3 nA/um for a
-* minimum-length sg13_lv_pmos, and gives about 140 ohm at slow_cold.
-xheader0 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u $ 200 um in all
+* minimum-length sg13_lv_pmos, and gives about 32 ohm at slow_cold. At a quarter of this width the logic's
+* charge at each falling edge drooped vddl by 67 mV at slow_cold, which slows the DAC lines by about 15 %.
+xheader0 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u $ 800 um in all
 xheader1 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u $ repeated, no m
 xheader2 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
 xheader3 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
@@ -15,11 +16,45 @@ xheader6 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3
 xheader7 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
 xheader8 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
 xheader9 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader10 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader11 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader12 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader13 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader14 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader15 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader16 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader17 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader18 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader19 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader20 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader21 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader22 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader23 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader24 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader25 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader26 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader27 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader28 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader29 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader30 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader31 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader32 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader33 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader34 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader35 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader36 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader37 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader38 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+xheader39 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
 xdrive header_gate pd vddd vss sg13g2_buf_2
 
-* switched rail decoupling, about 4 pF, which serves the clock edges behind the header's resistance
+* switched rail decoupling, about 12 pF, which serves the clock edges behind the header's resistance
 xdecouple0 vddl vss cap_cmim w=36u l=36u
 xdecouple1 vddl vss cap_cmim w=36u l=36u
+xdecouple2 vddl vss cap_cmim w=36u l=36u
+xdecouple3 vddl vss cap_cmim w=36u l=36u
+xdecouple4 vddl vss cap_cmim w=36u l=36u
+xdecouple5 vddl vss cap_cmim w=36u l=36u
 
 * Release detector. The inverter is skewed so that up_b falls only once vddl is within about one PMOS
 * threshold of vddd, and its footer is open while pd is high, because vddl then sits at some middle level.
@@ -28,6 +63,11 @@ xsense_n up_b vddl foot vsub sg13_lv_nmos w=0.3u l=2u ng=1 as=0.1p ad=0.1p ps=1.
 xfoot foot pd_b vss vsub sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28u pd=1.28u $ no current in power-down
 xpd_inv pd_b pd vddd vss sg13g2_inv_1
 xrelease pd_logic pd up_b vddd vss sg13g2_or2_1
+
+* The weak NMOS discharges about 37 fF on up_b, which holds the logic's pd 2 to 3 ns past the trip. At
+* slow_cold the logic's cells are still at mid-levels when vddl passes the trip point, and without the
+* delay its DAC lines reached the arrays' drivers before its clear had settled.
+xhold up_b vss cap_cmim w=5u l=5u
 
 * Output clamps. The logic's outputs float while its supply is off, so the system sees 0 until the logic
 * is back and cleared.
