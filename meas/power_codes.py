@@ -28,6 +28,26 @@ def wrong_codes(levels, codes):
     return wrong
 
 
+def data_faults():
+    """Every stuck-at fault of the ten data lines and every swap of two of them, each as a map of codes."""
+    faults = {}
+    for line in range(10):
+        for value in (0, 1):
+            faults[f"data{line} stuck at {value}"] = lambda code, line=line, value=value: code & ~(1 << line) | value << line
+    for low in range(10):
+        for high in range(low + 1, 10):
+            def swap(code, low=low, high=high):
+                kept = code & ~(1 << low | 1 << high)
+                return kept | (code >> high & 1) << low | (code >> low & 1) << high
+            faults[f"data{low} and data{high} swapped"] = swap
+    return faults
+
+
+def passing_faults(levels, codes):
+    """The data-line faults that leave every code of a right run within its band."""
+    return [name for name, fault in data_faults().items() if not wrong_codes(levels, [fault(code) for code in codes])]
+
+
 def main(argv):
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     try:
