@@ -4,7 +4,7 @@ The three corners of CI hold process, supply and temperature together: slow devi
 devices at 1.32 V and 85 C. The crossings below pull them apart, and each block's shortest bench was run once at
 every one of them, outside CI, from crossings/kirs_crossings.toml, by the `signoff sim` runs listed under Runs.
 `make crossings` runs the same benches at the same crossings in one `signoff run`. The comparator is the drawn core,
-extracted with capacitance only. kirs_bias, kirs_tgate and kirs_cdac are schematics with estimated wire loads.
+extracted with capacitance only. kirs_bias, kirs_tgate, kirs_cdac and kirs_logic_supply are schematics with estimated wire loads.
 
 | Crossing | Devices | Supply | Temperature | Resistors, capacitors, bipolars |
 |---|---|---|---|---|
@@ -63,6 +63,26 @@ The switch keeps every device within 1.5 V at every crossing, with the least mar
 the bootstrapped gate rises highest. The slow_cold column comes from the sampler run of the whole CI run named in the
 README, which is the same corner.
 
+## Logic supply (kirs_logic_supply), logic_supply bench
+
+| Figure | Limit | slow_cold | fast_hot_low | slow_hot_low | fast_cold_high | ss, bcs | ff, wcs |
+|---|---|---|---|---|---|---|---|
+| release_vddl_share | at least 0.9 | 0.998 | 0.998 | 0.999 | 0.997 | 0.998 | 0.999 |
+| release_ns | | 9.42 | 5.96 | 9.67 | 3.65 | 8.52 | 4.92 |
+| droop_mv | at most 40 | 26.8 | 28.6 | 26.2 | 34.7 | 26.1 | 36.4 |
+| powerdown_ua | at most 0.2 | 0.0003 | 0.068 | 0.0025 | 0.0052 | 0.0003 | 0.084 |
+| inrush_ma | | 3.29 | 5.39 | 3.84 | 10.39 | 3.15 | 10.20 |
+| ramp_release_vddl_v | | 0.448 | 0.212 | 0.358 | 0.303 | 0.438 | 0.229 |
+| ramp_pd_logic_peak_v | | 0.708 | 0.345 | 0.515 | 0.532 | 0.703 | 0.364 |
+
+The switch releases the logic's pd with vddl within 0.4 % of vddd at every crossing, because the release is held
+about 2 ns past the detector's trip. The release takes longest at slow devices and 1.08 V (9.7 ns at 85 C), still
+within the 13.3 ns from the release of pd at 20 ns to the next falling edge of clk, so the hold's count does not
+move. The droop is largest with fast devices at 1.32 V, where the load's charge is largest, and leakage with fast
+devices at 85 C. The last two figures are from the supply ramp with pd low that the datasheet rules out, and show
+how low vddl is when the logic's pd falls in that case. No row was missed, so no case was added to
+signoff/kirs_crossings.toml.
+
 ## Runs
 
 Comparator and bias: `signoff sim crossings/kirs_crossings.toml delay noise startup --corner NAME --out
@@ -71,3 +91,5 @@ about 7 minutes, mostly the startup bench. After the pair was widened, delay and
 way. The startup bench was not run again, because its bias sees only the preamplifier's tail, which did not change.
 Sampling switch and array: `signoff sim crossings/kirs_crossings.toml sampler --corner NAME --out
 build/crossings_sampler/NAME` on the final design, about 10 minutes a run with five side by side.
+Logic supply: `signoff sim crossings/kirs_crossings.toml logic_supply --corner NAME --out build/crossings_supply/NAME`
+on the final switch (800 um header, 12 pF, the held release), about 2 minutes a run with three side by side.

@@ -415,3 +415,64 @@ inverter about 2 uA.
   gave the codes of the whole CI run without it (812, 154, 514) and an active current of 114.41 against 114.42 uA.
   `signoff run signoff/kirs_power.toml` with the ramp ended SIGNOFF PASS at slow_cold: codes 810, 156 and 514, active
   current 89.8 uA (logic 48.0 uA), power-down current 0.0028 uA.
+
+## Wake-up on transistors
+
+The power testbench now starts asleep (pd and rst_n high through the supply ramp) and releases pd at 20 ns, so vddl
+rises from 0 V behind the header and the logic comes out of its clear through kirs_logic_supply's release detector.
+The figures below are from `signoff sim` of the power and logic_supply benches, or from copies of their run folders
+cut short, on the extracted comparator core with the other analog blocks as schematics.
+
+- **The logic's charge drooped vddl by 67 to 103 mV.** The routed logic draws 0.8 to 1.1 pC from vddl at every
+  falling edge of clk. Behind 200 um of header (about 129 ohm at slow_cold) and 4 pF, the first release run gave a
+  droop of 82 mV at typical while converting, with the DAC lines at 0.88 ns after the falling edge. The logic_supply
+  bench, with 0.75 pF switched by an sg13g2_inv_8 in place of the logic, gives 80.6 mV at slow_cold for the same
+  switch, and was used to size it:
+
+  | Decoupling | Header | Droop at slow_cold | Release at slow_cold |
+  |---|---|---|---|
+  | 4 pF | 200 um | 80.6 mV | 4.8 ns |
+  | 8 pF | 200 um | 58.4 mV | 7.3 ns |
+  | 12 pF | 200 um | 45.8 mV | 9.8 ns |
+  | 4 pF | 400 um | 53.0 mV | 4.3 ns |
+  | 8 pF | 400 um | 43.5 mV | 5.7 ns |
+  | 12 pF | 400 um | 36.4 mV | 7.0 ns |
+  | 8 pF | 800 um | 29.7 mV | 6.0 ns |
+  | 12 pF | 800 um | 26.8 mV | 6.7 ns |
+  | 16 pF | 800 um | 24.2 mV | 7.4 ns |
+
+  A wider header helps as much as more decoupling, because it recharges vddl while the edge current still flows, and
+  more decoupling alone makes the release slower. We took 12 pF and 800 um. The header's leakage grows to about 8 nA
+  at fast_hot, small against the 0.2 uA budget of the logic side.
+- **A soft turn-on of the header was not kept.** Driving the header's gate down through a weak NMOS (1 um by 0.5 um)
+  cut the inrush at the release only from 3.3 to 2.6 mA at slow_cold and from 9.5 to 5.2 mA at fast_hot, and delayed
+  the logic's release from 6.7 to 10.0 ns at slow_cold, close to the falling edge 13.3 ns after the release, where
+  the hold would count one edge more.
+- **The release stopped the run with trtol 25.** With the larger switch, the power runs at typical and fast_hot
+  stopped at 23.2 and 21.7 ns with "Timestep too small ... trouble with node vdda", as the logic's pd fell, and with
+  the first switch the slow_cold run stopped at 3.49 ns, after the supply ramp, while a copy cut to 40 ns passed the
+  same point. Copies cut to 60 ns at typical and fast_hot passed with trtol 7 and 10 and stopped with 15, with KLU
+  at trtol 25, and with two sizes of the soft turn-on above at one corner or the other, so the stop follows the time
+  steps taken rather than one circuit event. The power deck now keeps ngspice's own trtol of 7, which passed every
+  cut that was tried (and the 4.06 ns case of the earlier deck), at about 30 % more CPU time than trtol 25.
+- **The logic's pd fell before its clear had settled.** With the larger switch, the release run at slow_cold
+  (trtol 25) gave right codes and the 64 edges, but 30 mid-supply crossings at the arrays' drivers 0.3 to 0.8 ns
+  after the logic's pd fell (27.06 ns, vddl at 0.87 V). A copy cut to 40 ns with the logic's nodes saved showed
+  why. While vddl rose from 0.2 to 0.87 V (24 to 27 ns) every cell of the logic sat at a fraction of its supply, the
+  buffered pd inside the logic at 0.09 V with vddl at 0.41 V, and the b lines at 0.3 V where they should be high. The
+  clear reached the flops only at about 28 ns, after the release, through the delay of the logic's own pd path, and
+  the b lines rose to vddl at 27.7 to 28 ns, after the isolation had opened. A chain of sg13g2_dlygate4sd3_1 on up_b
+  delayed the release by only 0.3 to 0.5 ns a cell and added 16 nA a cell at fast_hot. About 37 fF of cap_cmim on
+  up_b, which the detector's weak NMOS discharges, delays it by 2.7 ns at slow_cold and 1.4 ns at fast_hot with no
+  leakage, and the logic_supply bench now reads vddl at 99.8 % of vddd where the logic's pd falls (80 % before). The
+  row supply_release holds it at 90 % or more.
+- **A release through a plain buffer still converted right.** A copy of the power testbench at slow_cold with the
+  release detector replaced by an sg13g2_buf_1 of pd (trtol 25, the larger switch, so the same circuit as now but
+  for the detector) gave the same codes (509, 880, 514), 64 edges, the same currents within 0.1 %, and a ctl_delay of
+  1.389 ns. The logic's pd fell 0.25 ns after pd, with vddl at 0.02 V, so the isolation opened onto an unpowered
+  logic: all 18 b lines at the arrays' drivers fell at 20.6 ns and rose again at 27.7 ns, when the logic's outputs
+  came up (release_glitches 36), which switches both halves of every array twice. The hold that follows hides it
+  from the codes. The logic's flops also came up in a state that counted the hold right in this run, with no clear
+  while its supply rose, and nothing in the circuit makes that so. On such a copy the release_glitches row of the
+  power testbench and the supply_release row of the logic_supply bench fail, and the power testbench's codes do
+  not.
