@@ -71,18 +71,35 @@ def test_missing_folder_fails(tmp_path):
     assert power_codes.main(["power_codes", str(tmp_path / "absent")]) == 1
 
 
-# Data-line faults against the codes of the power runs behind doc/design_review.rst (W1). Every stuck-at
-# fault of the ten lines and every swap of two of them is applied to the right codes, and the faults that
-# still pass the judge are listed misses: a move of one code at the small levels, or one inside the gain
-# range at the large level.
+# Data-line faults against the codes of the power testbench after a release at each corner (doc/design_review.rst,
+# W1). Every stuck-at fault of the ten lines and every swap of two of them is applied to the right codes, and the
+# faults that still pass the judge are listed misses: a move of one code at the small levels, or one inside the
+# gain range at the large level.
 RUN_CODES = {
     "typical": [509, 882, 514],
+    "slow_cold": [509, 880, 514],
+    "fast_hot": [509, 885, 514],
 }
 LISTED_PASSES = {
     "typical": [
         "data0 stuck at 0", "data0 stuck at 1", "data0 and data1 swapped", "data0 and data2 swapped",
         "data0 and data3 swapped", "data0 and data4 swapped", "data0 and data7 swapped", "data1 and data9 swapped",
         "data2 and data3 swapped", "data2 and data4 swapped", "data2 and data7 swapped", "data3 and data4 swapped",
+        "data3 and data7 swapped", "data4 and data5 swapped", "data4 and data6 swapped", "data4 and data8 swapped",
+        "data5 and data6 swapped", "data5 and data8 swapped", "data6 and data8 swapped",
+    ],
+    "slow_cold": [
+        "data0 stuck at 0", "data0 stuck at 1", "data0 and data1 swapped", "data0 and data2 swapped",
+        "data0 and data3 swapped", "data0 and data4 swapped", "data0 and data7 swapped", "data2 and data3 swapped",
+        "data2 and data4 swapped", "data2 and data7 swapped", "data3 and data4 swapped", "data3 and data7 swapped",
+        "data4 and data5 swapped", "data4 and data6 swapped", "data4 and data8 swapped", "data5 and data6 swapped",
+        "data5 and data8 swapped", "data6 and data8 swapped",
+    ],
+    "fast_hot": [
+        "data0 stuck at 0", "data0 stuck at 1", "data0 and data1 swapped", "data0 and data2 swapped",
+        "data0 and data3 swapped", "data0 and data4 swapped", "data0 and data5 swapped", "data0 and data6 swapped",
+        "data0 and data8 swapped", "data2 and data3 swapped", "data2 and data4 swapped", "data2 and data5 swapped",
+        "data2 and data6 swapped", "data2 and data8 swapped", "data3 and data4 swapped", "data3 and data5 swapped",
         "data3 and data7 swapped", "data4 and data5 swapped", "data4 and data6 swapped", "data4 and data8 swapped",
         "data5 and data6 swapped", "data5 and data8 swapped", "data6 and data8 swapped",
     ],
