@@ -4,7 +4,8 @@ KIRS design review
 The plan was reviewed before any circuit was designed, by reviewers who got only the specification and the plan and
 worked concrete cases by hand. A second review of the plan, also by reading, added the cases S1 to S4. The first cut
 was then reviewed as built (R1 to R9), and the plans for the drawn core and the model were read against signoff's rules
-and the run times of the first cut (P1 to P8). Each finding is listed with the fix that went into the design and
+and the run times of the first cut (P1 to P8). The landed design and the plan beyond the specification gave L1 to L6
+and B1 to B7, and the landed power work W1 to W5. Each finding is listed with the fix that went into the design and
 the test or run that now covers it. Figures for these runs are in the results table of the README.
 
 First review
@@ -360,3 +361,67 @@ B1 and B5 belong to the offset trim, which is not built yet, and stay open in si
      - minor
      - A logic budget of 60 uA at typical, with each bit's pair of registers gated outside its decision too.
      - power ``logic_current_ua`` (row logic_current)
+
+The landed power work
+---------------------
+
+The power testbench, the switched logic supply with its release detector and clamps, the isolation in kirs_adc and
+the clock-gated kirs_sar were read again with small decks of kirs_logic_supply beside the reading. No limit changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The power testbench's code threshold was half of the supply's first point on its ramp, a few millivolts, so a
+       data line stuck anywhere above it read as 1. Its three levels were judged against the gain range, and with
+       the slow_cold codes 7 of the 20 stuck-at faults of the data lines and 13 of the 45 swaps still passed.
+     - serious
+     - The threshold is half of the settled digital supply. The levels are -2.5 LSB (code 509) and 2.5 LSB (514),
+       which give every data line both values and are judged to one code, and 0.557 V, judged against the gain range.
+       Of the 65 faults, 19, 18 and 23 still pass on the codes of typical, slow_cold and fast_hot (882, 880 and 885
+       at 0.557 V), all of them moves that the judge can't see. data0 stuck at either value moves the small codes
+       by one. The swaps that pass exchange two lines that are equal in both 509 and 514 (two of bits 0 and 2 to 8,
+       or bits 1 and 9) and either equal in the large code or moving it within its band of 860 to 905. Each is
+       listed in tests/test_power_codes.py.
+     - test_power_codes.py applies every stuck-at fault and every swap to the codes of each corner and compares
+       what passes with its list
+   * - W2
+     - At slow_cold the header was 129 ohm, and the logic's 0.8 pC at each falling edge drooped vddl by 67 to
+       103 mV over the corners, which slows a path like the DAC lines' by about 15 % at slow_cold, against 0.128 ns
+       of slack in the flow.
+     - serious
+     - The power testbench times every DAC line and comp_en from the falling edge of clk at kirs_adc's pins
+       (ctl_delay_ns, at most 1.5 ns, the flow's budget) and prints vddl's lowest point while converting. The header
+       is 800 um and vddl has 12 pF, which brings vddl's lowest point while converting to 32, 25 and 42 mV below vddd at typical, slow_cold and
+       fast_hot, and the DAC lines' delay to 0.85, 1.37 and 0.59 ns.
+     - power ``ctl_delay_ns`` (row ctl_delay) at three corners, logic_supply ``droop_mv`` (row supply_droop)
+   * - W3
+     - No transistor run released pd. The power testbench woke from rst_n with pd low, and a release detector
+       replaced by a buffer of pd passed every row.
+     - serious
+     - The power testbench powers up with pd and rst_n high and releases pd at 20 ns, so vddl rises from 0 V behind
+       the header and the logic wakes through the detector into its clear. It prints the edges from the release to
+       ready, vddl where the logic's pd falls, and the delay of that fall. The run found the logic's pd falling
+       before the logic's clear had settled at slow_cold, and the detector now holds it about 2 ns longer
+       (doc/design_notes.md). A copy with the detector replaced by a buffer was run once at slow_cold.
+     - power ``wake_edges`` (row wake_edges, exactly 64) and wrong_codes at three corners, logic_supply
+       ``release_vddl_share`` (row supply_release), the copy in doc/design_notes.md
+   * - W4
+     - kirs_adc's isolation opened on the raw pd, 2 to 5 ns before the logic's supply was up, so the 18 b lines
+       passed as 0 V and switched both halves of every array twice.
+     - minor
+     - The isolation takes the logic's delayed pd (port pd_logic of kirs_adc).
+     - power ``release_glitches`` (row release_glitches, crossings at the arrays' drivers from the release to the
+       first sample) at three corners, 36 on the copy with the buffer
+   * - W5
+     - On a 10 us ramp of vddd with pd low, the detector lets the logic's pd fall with vddl near 0.34 V at
+       slow_cold, below the flops' threshold, so pd does not clear the logic at power-up.
+     - minor
+     - The datasheet asks for pd high or rst_n low while vddd ramps up, and the power testbench powers up that way.
+     - logic_supply ``ramp_release_vddl_v`` and ``ramp_pd_logic_peak_v`` at three corners

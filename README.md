@@ -207,7 +207,8 @@ thread, in the CI run named under Results, where eleven runs shared eight cores.
 | Bench | Circuit and stimulus | Figures | Time a run |
 |---|---|---|---|
 | convert | kirs_adc with kirs_sar in d_cosim. Power-down entered during a sampling phase with the clock stopped, release, the 64-cycle hold, then 15 conversions: plus and minus 0.5, 1.5, 2.5 and 4.5 LSB, six large levels whose codes exercise every data bit both ways against its neighbours, and the first level again | wrong_codes, gain_error_pct, offset_lsb, first_code_error_lsb, and the analog core's own active_current_ua, reference_current_ua and powerdown_current_ua, which no row judges | 23 |
-| power | kirs_adc driven by the routed kirs_sar at transistor level (no d_cosim), the logic on vddd through kirs_logic_supply and a 0 V meter. Reset, the 64-cycle hold, three conversions (0.4517 V, -0.5373 V, 2.5 LSB), then power-down with the clock stopped, 400 ns | active_current_ua, powerdown_current_ua, analog_current_ua, logic_current_ua, analog_powerdown_ua, logic_powerdown_ua, reference_current_ua, wrong_codes | about 65 |
+| power | kirs_adc driven by the routed kirs_sar at transistor level (no d_cosim), the logic on vddd through kirs_logic_supply and a 0 V meter. The IP powers up asleep, pd is released at 20 ns, the 64-cycle hold follows, then three conversions (-2.5 LSB, 0.557 V, 2.5 LSB) and power-down with the clock stopped, 400 ns. meas/power_timing.py times every DAC line and comp_en from the falling edge of clk, and counts the crossings of the isolated lines from the release to the first sample | active_current_ua, powerdown_current_ua, analog_current_ua, logic_current_ua, logic_charge_pc, analog_powerdown_ua, logic_powerdown_ua, reference_current_ua, wrong_codes, wake_edges, release_ns, release_vddl_share, vddl_droop_mv, ctl_delay_ns, clear_delay_ns, release_glitches | about 50 |
+| logic_supply | kirs_logic_supply alone, its switched rail loaded by an sg13g2_inv_8 that charges 0.75 pF at every falling edge of clk, as the routed logic draws. Release from power-down with the supply up, 24 clock cycles, power-down with the clock stopped, then a 10 us supply ramp with pd low | release_ns, release_vddl_share, inrush_ma, droop_mv, powerdown_ua, ramp_release_vddl_v, ramp_pd_logic_peak_v | 2 |
 | sampler | kirs_tgate and kirs_cdac through a 100 ohm source, the comparator on the top plates, a near-Nyquist tone at -1 dBFS after a full-scale step, held samples read after the switch opens | thd_db, thd_late_db, settle_error_lsb, switch_vds_max_v, switch_vgs_max_v | about 20 |
 | delay | kirs_bias and kirs_comparator, each input through 1 kohm into 2.2 pF. Trip point by bisection, then six decisions at 1 mV (below, three above, two below) | delay_1mv_ns (worse polarity), trip_mv, sr_glitches | 2 |
 | offset | as delay, trip point by bisection, 30 mismatch samples | offset_mv | 1 a sample |
@@ -247,6 +248,7 @@ kirs_adc, the converter with its kit interface cells (spice/kirs_adc.sp):
 | vsub | bias | Substrate, tied by the guard rings; NMOS bulks |
 | clk | in | 60 MHz bit clock, 12 cycles a conversion |
 | pd | in | Power-down, high to sleep; the bias, the preamplifier tail and the comparator clock are off |
+| pd_logic | in | The logic's pd from kirs_logic_supply. While it is high the lines from the logic are held at their sampling state |
 | sample | in | From kirs_sar, high while the inputs are tracked |
 | comp_en | in | From kirs_sar, gates clk into the comparator clock in cycles 2 to 11 |
 | ctl_pa[9:1], ctl_pb[9:1] | in | From kirs_sar, bottom-plate controls of the two halves of the P array |
@@ -272,9 +274,9 @@ kirs_logic_supply, the logic's supply switch (spice/kirs_logic_supply.sp), on th
 | Port | Direction | Function |
 |---|---|---|
 | pd | in | Power-down, high to sleep. Opens the header at once |
-| pd_logic | out | The logic's pd. Stays high after pd falls until vddl is within about one PMOS threshold of vddd, so the logic wakes into its cleared state |
+| pd_logic | out | The logic's pd, and the isolation of its lines in kirs_adc. Stays high after pd falls until vddl is within about one PMOS threshold of vddd, so the logic wakes into its cleared state and its lines pass only then |
 | vddd, vss | supply | Digital supply and ground, the same levels as vdd |
-| vddl | out | The logic's switched supply, behind 200 um of sg13_hv_pmos (about 140 ohm at slow_cold) with 4 pF of cap_cmim |
+| vddl | out | The logic's switched supply, behind 800 um of sg13_hv_pmos (about 32 ohm at slow_cold) with 12 pF of cap_cmim |
 | vsub | bias | NMOS bulks of the release detector |
 | raw_data[9:0], raw_valid, raw_ready | in | The logic's outputs |
 | data[9:0], valid, ready | out | The same, held low while pd_logic is high |
@@ -293,8 +295,8 @@ convert testbench at the typical corner on the extracted comparator and prints t
     make convert
 
 The tests of the model, the measurement scripts, the DAC generator, the rule script, the gate-level netlist writer
-and the flow report, in a
-virtual environment that the command makes under build/ with pytest and NumPy:
+and the flow report, in a virtual environment that the command makes under build/ with pytest and NumPy. The tests
+of meas/power_timing.py run small ngspice decks, so ngspice must be on the PATH:
 
     make test
 

@@ -78,6 +78,12 @@ The release then passes a two-stage synchroniser, and conversions are held for 6
 60 MHz) while the bias settles. ready then rises, and the first conversion is correct at every corner. rst_n low has
 the same effect on kirs_sar.
 
+At power-up, pd must be high or rst_n low while vddd ramps up. kirs_logic_supply's release detector compares vddl
+with vddd, so on a slow ramp with pd low both rise together and it lets kirs_sar's pd go early. On a 10 us ramp at
+slow_cold kirs_sar's pd peaks at 0.69 V and falls again with vddl at 0.34 V (0.19 V at fast_hot), below the threshold
+of its flops' clear, so kirs_sar would start in an unknown state. With pd high through the ramp the header stays open
+and kirs_sar wakes through its clear at the release, and with rst_n low it is cleared when rst_n rises.
+
 ## Electrical characteristics
 
 Every figure below comes from one of three runs, named in the last column:
