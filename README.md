@@ -27,12 +27,11 @@ for the whole conversion. Full scale is 0.8 V differential, and one LSB is 1.562
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of main (commit 146b382) with shared/ beside it
-and an empty HOME, on 2026-12-26 (signoff 1.6c, all three configurations side by side on 8 cores), unless the row
-says otherwise. The run took 5128 s on 8 cores, with two to four other simulations beside it, and 536
-core-minutes of user time, and it exited 1: signoff/kirs.toml ended SIGNOFF FAIL on its one power run at slow_cold
-(below), with every other row met and its three planted faults caught, signoff/kirs_comparator.toml and
-kirs_crossings.toml ended SIGNOFF PASS, and 311 tests passed. The comparator is the drawn kirs_comparator, extracted with capacitance only, in every
+Every figure below comes from one whole `.ci/run` on a clean clone of main (commit 195a68f) with shared/ beside it
+and an empty HOME, on 2026-12-26 (signoff 1.6c, all four configurations side by side on 8 cores, nothing else
+running), unless the row says otherwise. The run took 6497 s and 659 core-minutes of user time, and it exited 0:
+signoff/kirs.toml (36 of 36 rows, its three planted faults caught), kirs_power.toml, kirs_comparator.toml and
+kirs_crossings.toml ended SIGNOFF PASS, and 332 tests passed. The comparator is the drawn kirs_comparator, extracted with capacitance only, in every
 testbench and in the model's comparator runs. kirs_bias, kirs_tgate and kirs_cdac are schematics with estimated wire
 loads. The logic runs as RTL in d_cosim in convert, and as the routed netlist at transistor level (kit cells with
 each net's extracted capacitance) in power. The datasheet, doc/datasheet.md, gives the same figures as an integrator
@@ -48,8 +47,8 @@ reads them.
 | function_typical | convert.wrong_codes | at most 0 codes | 0 | not run | not run | met (extracted core) |
 | function_corners (DR7) | convert.wrong_codes | at most 0 codes | 0 | 0 | 0 | met (extracted core) |
 | first_conversion | convert.first_code_error_lsb | at most 1 LSB | 0 | 0 | 0 | met (extracted core) |
-| active_current | power.active_current_ua | at most 350 uA | 114.4 | (89.4)* | (153.3) | met (extracted core, routed logic) |
-| powerdown_current (DR2) | power.powerdown_current_ua | at most 1.0 uA | (0.019) | not measured* | 0.600 | met (extracted core, routed logic) |
+| active_current | power.active_current_ua | at most 350 uA | 115.2 | (89.2) | (155.0) | met (extracted core, routed logic) |
+| powerdown_current (DR2) | power.powerdown_current_ua | at most 1.0 uA | (0.017) | (0.003) | 0.599 | met (extracted core, routed logic) |
 | bias_startup | startup.settle_ns | at most 1000 ns | 94.3 | 111.0 | 84.0 | met (schematic bias) |
 | sndr | model.sndr_db | at least 56 dB, 5 seeds | 59.23 to 59.60 | 59.45 to 59.74 | 59.06 to 59.37 | met (model) |
 | model_delay_agreement | model.delay_agreement_pct | at most 20 % | 1.33 | (8.31) | (4.07) | met (model against the extracted core) |
@@ -68,9 +67,15 @@ Rows of the project's own, for the findings of the design review (doc/design_rev
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| power_function (L1) | power.wrong_codes | at most 0 codes | 0 | 0* | 0 | met (extracted core, routed logic) |
-| logic_current (L1, B7) | power.logic_current_ua | at most 60 uA | 53.4 | (48.0)* | (64.2) | met (routed logic) |
-| logic_powerdown (L1, B2) | power.logic_powerdown_ua | at most 0.2 uA | (0.004) | not measured* | 0.109 | met (routed logic, schematic supply switch) |
+| power_function (L1, W1) | power.wrong_codes | at most 0 codes | 0 | 0 | 0 | met (extracted core, routed logic) |
+| wake_edges (W3) | power.wake_edges | exactly 64 edges | 64 | 64 | 64 | met (extracted core, routed logic, schematic supply switch) |
+| ctl_delay (W2) | power.ctl_delay_ns | at most 1.5 ns | 0.850 | 1.372 | 0.591 | met (routed logic, schematic supply switch) |
+| release_glitches (W4) | power.release_glitches | at most 0 crossings | 0 | 0 | 0 | met (routed logic, schematic supply switch) |
+| logic_current (L1, B7) | power.logic_current_ua | at most 60 uA | 54.5 | (47.9) | (66.0) | met (routed logic) |
+| logic_powerdown (L1, B2) | power.logic_powerdown_ua | at most 0.2 uA | (0.004) | (0.0005) | 0.143 | met (routed logic, schematic supply switch) |
+| supply_release (W3) | logic_supply.release_vddl_share | at least 0.9 | 0.998 | 0.998 | 0.999 | met (schematic supply switch) |
+| supply_droop (W2) | logic_supply.droop_mv | at most 40 mV | 30.4 | 26.8 | 35.3 | met (schematic supply switch, switched load) |
+| supply_leakage (B2) | logic_supply.powerdown_ua | at most 0.2 uA | 0.003 | 0.0003 | 0.082 | met (schematic supply switch) |
 | gain_error (DR1) | convert.gain_error_pct | at most 5 % | 3.95 | 3.36 | 4.74 | met (extracted core) |
 | sampler_thd (DR4) | sampler.thd_db | at most -65 dB | -74.2 | -74.9 | -75.4 | met (extracted comparator, schematic switch and array) |
 | switch_vds (R4) | sampler.switch_vds_max_v | at most 1.5 V | 1.320 | 1.373 | 1.401 | met (schematic) |
@@ -87,16 +92,13 @@ Rows of the project's own, for the findings of the design review (doc/design_rev
 | lu_b, wide_metal_spacing (kirs_comparator.toml) | rules.*_violations | at most 0 | 0, 0 | | | met (drawn core) |
 
 Figures in brackets are measured by the same runs at corners where the specification gives no limit. The power
-testbench's slow_cold figures marked * come from `signoff sim` of the power testbench on commit e656c26, before the
-comparator's wiring was balanced (codes 810, 156 and 514, all within their bands). That run lost its power-down
-figures to a fault of the deck, mended since. In the CI run above, the slow_cold power run still sat in kirs.toml
-without the supply ramp, and it stopped at power-up (doc/design_notes.md). It now runs in signoff/kirs_power.toml
-with the ramp, and that configuration was not part of this CI run. The power-down
-row is judged at fast_hot alone, as the specification gives it, and the active current at typical alone. Both come
-from the power testbench, which counts the analog supply and the logic's metered supply: at typical the analog core
-draws 61.0 uA and the logic 53.4 uA while converting, and at fast_hot in
-power-down the analog core draws 0.491 uA and the logic side (header, release and clamps)
-0.109 uA. convert prints the analog core's own currents under the same names as before, with no row:
+testbench at slow_cold runs in signoff/kirs_power.toml, beside kirs.toml, so that it starts at the beginning of CI.
+The power-down row is judged at fast_hot alone, as the specification gives it, and the active current at typical
+alone. Both come from the power testbench, which wakes the IP from power-down and counts the analog supply and the
+logic's metered supply: at typical the analog core draws 60.7 uA and the logic 54.5 uA (0.91 pC a cycle) while
+converting, and at fast_hot in power-down the analog core draws 0.456 uA and the logic side (header, release and
+clamps) 0.143 uA. The wider header of the logic's supply leaks about 0.03 uA more there than the first one. convert
+prints the analog core's own currents under the same names as before, with no row:
 60.5, 41.2 and 88.9 uA converting, 0.594 uA in power-down at fast_hot. Other figures of the
 same runs: the reference draws 8.20, 8.92, 7.49 uA on average over the fifteen
 conversions of convert, the preamplifier gain is 5.19, 4.96, 5.22, the bias current is 10.1,
@@ -107,7 +109,7 @@ order). The four planted faults were all caught: a bias resistor with a slipped 
 on the wrong net (LVS of kirs_comparator), a decision written one bit off in kirs_sar (logic_bench), and a top-plate
 routing load with a slipped decimal in the array's generator (sndr_typical).
 
-The comparator's wiring was balanced in this run (doc/design_review.rst, L4). The rule script reads the largest
+The comparator's wiring was balanced before this run (doc/design_review.rst, L4). The rule script reads the largest
 coupling imbalance of a pair as 0.119 fF (latch_p and latch_n to vdd), against 0.386 fF before. Against the run before it, the decision delay grew by about 3 % with the
 longer wiring, and the trip point without mismatch is 0.049 mV at every corner.
 
@@ -116,12 +118,16 @@ typical was 3.26 mV (doc/offset_200.md, `make offset-200`, comparator before its
 transistor conversions of a tone compared code by code with the model are in doc/model_vs_transistors.md (`make
 fft`), which found that the transistors convert with 1.0 % more gain than the model's small-signal weights give. The
 model's sweeps and linearity in doc/model_records.md and the datasheet's curves come from `make records` on the model
-runs of the CI run above.
+runs of the CI run on 146b382, whose model figures this run repeats.
 
-The whole CI run took 85 minutes on 8 cores and 536 core-minutes of user time, which is far more than a machine of 2
-cores can finish in 120 minutes (signoff/pending), and more than the 30 minutes aimed at on 8 cores. The time goes to device evaluation: every Newton iteration of the power
-testbench evaluates about 3300 PSP transistors, and a power run took about 55 minutes of CPU a corner. Convert took about
-20 minutes of CPU a corner with xtrtol=7 and a 1 ns print step, kept after a comparison at the three corners (doc/design_notes.md).
+The whole CI run took 108 minutes on 8 cores and 659 core-minutes of user time, which is far more than a machine of
+2 cores can finish in 120 minutes (signoff/pending), and more than the 60 minutes aimed at on 8 cores. The three
+power runs set its length. Each evaluates about 3300 PSP transistors at every Newton iteration, and with ngspice's
+own truncation tolerance, which the release from power-down needs (doc/design_notes.md), each took 95 to 105 minutes
+of wall time beside the other benches, against 63 to 70 minutes in `signoff sim` runs with four to six simulations
+beside them. After this run, .ci/run was changed to raise the priority of the power runs over the short benches
+(renice), which changes no figure and was not timed in a whole run. Convert took about 20 minutes of CPU a corner
+with xtrtol=7 and a 1 ns print step, kept after a comparison at the three corners (doc/design_notes.md).
 
 ## Drawn comparator core
 
@@ -193,9 +199,38 @@ optional second column) on the parameters that a run saved in its folder (parame
 | kirs_strongarm | spice/kirs_strongarm.sp | StrongARM latch |
 | kirs_srlatch | spice/kirs_srlatch.sp | NAND SR latch with inputs skewed low |
 | kirs_comparator | spice/kirs_comparator.sp, layout/kirs_comparator.py | Preamplifier, StrongARM latch and SR latch, drawn as one cell |
-| kirs_adc | spice/kirs_adc.sp | The converter with its kit interface cells (clock gate, and the isolation cells that hold every line from the logic at its sampling state while pd is high) |
-| kirs_logic_supply | spice/kirs_logic_supply.sp | The logic's supply switch: a thick-oxide header from vddd to vddl, its decoupling, the release that holds the logic's pd high until vddl is up, and the clamps that hold data, valid and ready low while the logic is off |
+| kirs_adc | spice/kirs_adc.sp | The converter with its kit interface cells (clock gate, and the isolation cells that hold every line from the logic at its sampling state while the logic's pd is high) |
+| kirs_logic_supply | spice/kirs_logic_supply.sp | The logic's supply switch: a thick-oxide header from vddd to vddl, its decoupling, the release that holds the logic's pd high until vddl is up and the logic's clear has settled, and the clamps that hold data, valid and ready low while the logic is off |
 | kirs_sar | rtl/kirs_sar.sv, rtl/kirs_clock_gate.sv | Conversion control, clock-gated with sg13g2_lgcp_1. Runs in ngspice through d_cosim in convert (bench/kirs_sar_cosim.sv, bench/sar_cosim.inc), and as the flow's routed netlist at transistor level in power (flow/gates_spice.py, `make gates`) |
+
+## Wake-up from power-down
+
+In power-down the header of kirs_logic_supply is open and vddl sits near 0 V, so kirs_sar holds nothing. When pd
+falls, the bias starts, and 800 um of sg13_hv_pmos charge the 12 pF on vddl in a few ns. The release detector, an
+inverter skewed high, lets up_b fall once vddl is within about one PMOS threshold of vddd, and 37 fF on up_b hold the
+logic's pd (pd_logic) about 2 ns longer, because at slow_cold the logic's cells still sit at mid-levels when vddl
+passes the trip point. Until pd_logic falls, kirs_sar is held in its clear and kirs_adc's isolation cells hold every
+line from it at its sampling state. Then both let go together, the release passes kirs_sar's two-stage synchroniser,
+and ready rises at the 64th falling edge of clk after pd_logic falls. In the power testbench pd falls 13.3 ns before
+a falling edge, so that is also the 64th edge after pd.
+
+The power testbench shows the whole sequence on transistors at each corner, with the routed logic on vddl. The
+figures below are from the CI run named under Results.
+
+| Figure | typical | slow_cold | fast_hot | Row |
+|---|---|---|---|---|
+| pd falling to pd_logic falling (release_ns) | 6.0 | 10.0 | 4.7 | |
+| vddl where pd_logic falls, share of vddd (release_vddl_share) | 0.997 | 0.995 | 0.999 | |
+| falling edges from pd to ready (wake_edges) | 64 | 64 | 64 | exactly 64 |
+| crossings at the arrays' drivers from pd to the first sample (release_glitches) | 0 | 0 | 0 | at most 0 |
+| vddl's lowest point below vddd while converting (vddl_droop_mv) | 32.4 | 25.1 | 41.9 | |
+| falling edge of clk to the latest DAC line or comp_en at mid-supply (ctl_delay_ns) | 0.850 | 1.372 | 0.591 | at most 1.5 |
+| rising edge of clk to the clear of the DAC lines (clear_delay_ns) | 1.157 | 1.872 | 0.825 | |
+
+The DAC lines' delay is the flow's clock-to-output as the transistors see it on the drooping vddl. The flow gives
+1.37 ns at its slow library with a 5 % derate on an ideal rail, and the slow_cold run gives 1.372 ns with vddl 25.1 mV
+low, about the flow's derated figure, so the derate covers the droop that is left. With the first switch (200 um and 4 pF) the droop was 82 mV at
+typical (doc/design_notes.md). kirs_sar's pd must be high, or rst_n low, while vddd ramps up at power-up (datasheet).
 
 ## Testbenches
 

@@ -54,7 +54,7 @@ data     ==========================================X new ==
 |---|---|
 | Tracking, sample high | rising edge of cycle 0 to falling edge of cycle 1, 25 ns |
 | Decision j (1 to 10) | comparator clocked on the rising edge of cycle j + 1, read on its falling edge |
-| DAC bit 10 - j moves | from the falling edge after decision j, within 1.5 ns (flow constraint), then settles |
+| DAC bit 10 - j moves | from the falling edge after decision j, within 1.5 ns (flow constraint, 1.372 ns at slow_cold on transistors), then settles |
 | data, valid | falling edge of cycle 11, valid high for one cycle |
 | Latency | 11.5 clock cycles from the end of tracking to valid |
 
@@ -73,30 +73,29 @@ off behind its header. The lines from kirs_sar into kirs_adc are held at their s
 data, valid and ready are held low, so nothing floats into the rest of the chip. Nothing is retained: pd clears the
 conversion and the code at once, even with the clock stopped in the same cycle, and data reads 0 after the release
 until the first conversion ends. A system that needs the last code must read it before it asserts pd. After pd falls,
-the header closes and kirs_sar's pd stays high until its supply is up (2 to 5 ns), so it wakes into its cleared state.
+the header closes and kirs_sar's pd stays high until its supply is up and its clear has settled (4.7 to 10.0 ns), so it
+wakes into its cleared state.
 The release then passes a two-stage synchroniser, and conversions are held for 64 cycles of clk in all (1.07 us at
 60 MHz) while the bias settles. ready then rises, and the first conversion is correct at every corner. rst_n low has
 the same effect on kirs_sar.
 
 At power-up, pd must be high or rst_n low while vddd ramps up. kirs_logic_supply's release detector compares vddl
 with vddd, so on a slow ramp with pd low both rise together and it lets kirs_sar's pd go early. On a 10 us ramp at
-slow_cold kirs_sar's pd peaks at 0.69 V and falls again with vddl at 0.34 V (0.19 V at fast_hot), below the threshold
-of its flops' clear, so kirs_sar would start in an unknown state. With pd high through the ramp the header stays open
+slow_cold kirs_sar's pd peaks at 0.71 V and falls again with vddl at 0.45 V (0.22 V at fast_hot), below the
+threshold of its flops' clear, so kirs_sar would start in an unknown state. With pd high through the ramp the header stays open
 and kirs_sar wakes through its clear at the release, and with rst_n low it is cleared when rst_n rises.
 
 ## Electrical characteristics
 
 Every figure below comes from one of three runs, named in the last column:
 
-- CI: one whole `.ci/run` on a clean clone of commit 146b382, 2026-12-26, 8 cores. Typical is tt, 1.2 V, 27 C,
+- CI: one whole `.ci/run` on a clean clone of commit 195a68f, 2026-12-26, 8 cores. Typical is tt, 1.2 V, 27 C,
   slow_cold is ss, 1.08 V, -20 C, and fast_hot is ff, 1.32 V, 85 C, with the resistor and capacitor corners to match.
-  Mismatch figures use five fixed seeds at each corner (thirty at typical for the offset).
+  Mismatch figures use five fixed seeds at each corner (thirty at typical for the offset). The power testbench at
+  slow_cold is its run of signoff/kirs_power.toml.
 - offset-200: `make offset-200`, 200 mismatch samples at typical, 2026-12-25.
 - flow: the flow bench of the same CI run, kirs_sar through the stock OpenROAD flow at the kit's slow and fast
   libraries.
-- power-ss: the power testbench at slow_cold, `signoff sim` on commit e656c26, before the comparator's wiring was
-  balanced (the CI run's own slow_cold power run is in signoff/kirs_power.toml and is not in these tables). Its
-  power-down figures were lost to a fault of the deck that was mended later, so none is given at slow_cold.
 
 The netlist is named beside the run. "Extracted" means the drawn comparator core extracted with capacitance only,
 with kirs_bias, kirs_tgate and kirs_cdac as schematics with estimated wire loads. "Routed logic" means kirs_sar as the
@@ -132,14 +131,17 @@ the row says so, the mismatch samples. Typ is typical without mismatch.
 | Metastability rate | upper bound, decisions unresolved at the falling edge, mismatch samples | | 9e-62 | 1e-19 | | CI, model |
 | Sampling distortion | THD of held samples, 2.34 MHz, -1 dBFS | -75.4 | -74.2 | -74.2 | dB | CI, extracted comparator, schematic switch and array |
 | Wrong codes | 15 levels of convert and 3 of power, 3 corners |  | 0 | 0 | codes | CI, extracted |
-| Supply current, converting | whole IP: vdd and kirs_sar's vddd, mean over three conversions, reference excluded | 89.4 | 114.4 | 153.3 | uA | CI power (power-ss at slow_cold), extracted core, routed logic |
-| of which analog core | vdd | 41.4 | 61.0 | 89.1 | uA | CI power (power-ss at slow_cold) |
-| of which logic | vddd through kirs_logic_supply | 48.0 | 53.4 | 64.2 | uA | CI power (power-ss at slow_cold), routed logic |
+| Supply current, converting | whole IP: vdd and kirs_sar's vddd, mean over three conversions, reference excluded | 89.2 | 115.2 | 155.0 | uA | CI power, extracted core, routed logic |
+| of which analog core | vdd | 41.2 | 60.7 | 89.0 | uA | CI power |
+| of which logic | vddd through kirs_logic_supply | 47.9 | 54.5 | 66.0 | uA | CI power, routed logic |
 | Reference current | vref, mean over the fifteen conversions of convert | 7.49 | 8.20 | 8.92 | uA | CI convert, extracted |
-| Supply current, power-down | whole IP, clock stopped, last 100 ns of 400 ns | 0.019 | 0.019 | 0.600 | uA | CI power, typical and fast_hot only, extracted core, routed logic |
-| of which logic side | header, release and clamps on vddd | 0.004 | 0.004 | 0.109 | uA | CI power, typical and fast_hot only |
+| Supply current, power-down | whole IP, clock stopped, last 100 ns of 400 ns | 0.003 | 0.017 | 0.599 | uA | CI power, extracted core, routed logic |
+| of which logic side | header, release and clamps on vddd | 0.0005 | 0.004 | 0.143 | uA | CI power |
 | Bias settling | to 1 % after pd falls, or after a 10 us supply ramp | 84.0 | 94.3 | 111.0 | ns | CI, schematic bias |
-| Wake-up hold | pd falling to the first sample | | 64 | | cycles | design (1.07 us at 60 MHz) |
+| Wake-up hold | falling edges of clk from pd falling to ready | 64 | 64 | 64 | edges | CI power, routed logic (1.07 us at 60 MHz) |
+| Logic release | pd falling to kirs_sar's pd falling, behind the header | 4.7 | 6.0 | 10.0 | ns | CI power, routed logic, schematic supply switch |
+| Logic supply droop | lowest point of vddl below vddd while converting | 25.1 | 32.4 | 41.9 | mV | CI power, routed logic |
+| DAC line delay | falling clk to the latest DAC line or comp_en at mid-supply, on vddl | 0.591 | 0.850 | 1.372 | ns | CI power, routed logic |
 | Logic setup and hold slack | slow library, 5 % derate | | 0.128 | | ns | flow |
 | Logic setup and hold slack | fast library, 5 % derate | | 0.122 | | ns | flow |
 | Logic clock-to-output | falling clk to the latest ctl line, slow library with derate | | 1.37 | | ns | flow |
@@ -157,11 +159,11 @@ logic, three conversions at 5 MS/s), the reference current of convert (fifteen c
 
 | Corner | Supply power, whole IP (uW) | of which logic (uW) | vref power (uW) | Total (uW) | SNDR (dB) | Walden (fJ/step) | Schreier (dB) |
 |---|---|---|---|---|---|---|---|
-| typical | 137.3 | 64.1 | 6.6 | 143.9 | 59.59 | 36.9 | 162.0 |
-| slow_cold | 96.6 | 51.9 | 7.1 | 103.7 | 59.70 | 26.3 | 163.5 |
-| fast_hot | 202.4 | 84.8 | 6.0 | 208.4 | 59.37 | 54.8 | 160.2 |
+| typical | 138.3 | 65.5 | 6.6 | 144.8 | 59.59 | 37.2 | 162.0 |
+| slow_cold | 96.3 | 51.8 | 7.1 | 103.5 | 59.70 | 26.2 | 163.5 |
+| fast_hot | 204.6 | 87.1 | 6.0 | 210.6 | 59.37 | 55.4 | 160.1 |
 
-The slow_cold line takes its supply current from power-ss. kirs_sar's current is counted at transistor level, with its 15 clock gates, so the figures of merit include the
+kirs_sar's current is counted at transistor level, with its 15 clock gates, so the figures of merit include the
 logic. Before the registers that hold were gated, the routed logic drew 130.7 uA at typical, more than twice the
 analog core.
 
