@@ -4,8 +4,8 @@
 + raw_valid raw_ready data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid ready
 
 * Thick-oxide header, off while pd is high. It leaks about 0.01 nA/um at fast_hot, against 3 nA/um for a
-* minimum-length sg13_lv_pmos, and gives about 32 ohm at slow_cold. At a quarter of this width the logic's
-* charge at each falling edge drooped vddl by 67 mV at slow_cold, which slows the DAC lines by about 15 %.
+* minimum-length sg13_lv_pmos, and gives about 32 ohm at slow_cold. With a quarter of this width and 4 pF
+* the logic's charge at each falling edge drooped vddl by 67 mV at slow_cold, about 15 % on the DAC lines.
 xheader0 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u $ 800 um in all
 xheader1 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u $ repeated, no m
 xheader2 vddl header_gate vddd vddd sg13_hv_pmos w=20u l=0.45u ng=2 as=3.4p ad=3.4p ps=22.7u pd=22.7u
@@ -64,7 +64,7 @@ xfoot foot pd_b vss vsub sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.1p ad=0.1p ps=1.28
 xpd_inv pd_b pd vddd vss sg13g2_inv_1
 xrelease pd_logic pd up_b vddd vss sg13g2_or2_1
 
-* The weak NMOS discharges about 37 fF on up_b, which holds the logic's pd 2 to 3 ns past the trip. At
+* The weak NMOS discharges about 37 fF on up_b, which holds the logic's pd 1.4 to 2.7 ns past the trip. At
 * slow_cold the logic's cells are still at mid-levels when vddl passes the trip point, and without the
 * delay its DAC lines reached the arrays' drivers before its clear had settled.
 xhold up_b vss cap_cmim w=5u l=5u
