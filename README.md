@@ -242,8 +242,8 @@ thread, in the CI run named under Results, where eleven runs shared eight cores.
 | Bench | Circuit and stimulus | Figures | Time a run |
 |---|---|---|---|
 | convert | kirs_adc with kirs_sar in d_cosim. Power-down entered during a sampling phase with the clock stopped, release, the 64-cycle hold, then 15 conversions: plus and minus 0.5, 1.5, 2.5 and 4.5 LSB, six large levels whose codes exercise every data bit both ways against its neighbours, and the first level again | wrong_codes, gain_error_pct, offset_lsb, first_code_error_lsb, and the analog core's own active_current_ua, reference_current_ua and powerdown_current_ua, which no row judges | 23 |
-| power | kirs_adc driven by the routed kirs_sar at transistor level (no d_cosim), the logic on vddd through kirs_logic_supply and a 0 V meter. The IP powers up asleep, pd is released at 20 ns, the 64-cycle hold follows, then three conversions (-2.5 LSB, 0.557 V, 2.5 LSB) and power-down with the clock stopped, 400 ns. meas/power_timing.py times every DAC line and comp_en from the falling edge of clk, and counts the crossings of the isolated lines from the release to the first sample | active_current_ua, powerdown_current_ua, analog_current_ua, logic_current_ua, logic_charge_pc, analog_powerdown_ua, logic_powerdown_ua, reference_current_ua, wrong_codes, wake_edges, release_ns, release_vddl_share, vddl_droop_mv, ctl_delay_ns, clear_delay_ns, release_glitches | about 50 |
-| logic_supply | kirs_logic_supply alone, its switched rail loaded by an sg13g2_inv_8 that charges 0.75 pF at every falling edge of clk, as the routed logic draws. Release from power-down with the supply up, 24 clock cycles, power-down with the clock stopped, then a 10 us supply ramp with pd low | release_ns, release_vddl_share, inrush_ma, droop_mv, powerdown_ua, ramp_release_vddl_v, ramp_pd_logic_peak_v | 2 |
+| power | kirs_adc driven by the routed kirs_sar at transistor level (no d_cosim), the logic on vddd through kirs_logic_supply and a 0 V meter. The IP powers up asleep, pd is released at 20 ns, the 64-cycle hold follows, then three conversions (-2.5 LSB, 0.557 V, 2.5 LSB) and power-down with the clock stopped, 400 ns. meas/power_timing.py times every DAC line and comp_en from the falling edge of clk, and counts the crossings of the isolated lines from the release to the first sample | active_current_ua, powerdown_current_ua, analog_current_ua, logic_current_ua, logic_charge_pc, analog_powerdown_ua, logic_powerdown_ua, reference_current_ua, wrong_codes, wake_edges, release_ns, release_vddl_share, vddl_droop_mv, ctl_delay_ns, clear_delay_ns, release_glitches | about 95 |
+| logic_supply | kirs_logic_supply alone, its switched rail loaded by an sg13g2_inv_8 that charges 0.75 pF at every falling edge of clk, as the routed logic draws. Release from power-down with the supply up, 24 clock cycles, power-down with the clock stopped, then a 10 us supply ramp with pd low | release_ns, release_vddl_share, inrush_ma, droop_mv, powerdown_ua, ramp_release_vddl_v, ramp_pd_logic_peak_v | 2 to 4 |
 | sampler | kirs_tgate and kirs_cdac through a 100 ohm source, the comparator on the top plates, a near-Nyquist tone at -1 dBFS after a full-scale step, held samples read after the switch opens | thd_db, thd_late_db, settle_error_lsb, switch_vds_max_v, switch_vgs_max_v | about 20 |
 | delay | kirs_bias and kirs_comparator, each input through 1 kohm into 2.2 pF. Trip point by bisection, then six decisions at 1 mV (below, three above, two below) | delay_1mv_ns (worse polarity), trip_mv, sr_glitches | 2 |
 | offset | as delay, trip point by bisection, 30 mismatch samples | offset_mv | 1 a sample |
