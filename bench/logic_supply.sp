@@ -2,15 +2,15 @@ KIRS logic supply: release from power-down, droop at the clock edges and leakage
 .include substrate.sp
 
 .param tclk=16.6667n trelease=20n tpd_on={trelease+24*tclk+2n} tstop={tpd_on+300n}
-.param supply_start=0 ramp_end=2n pd_start={vddd} pd_end={vddd} clock_on=1
+.param ramp_end=2n pd_start={vddd} pd_end={vddd} clock_on=1
 * The routed logic draws 0.8 to 1.1 pC from vddl at every falling edge of clk (the power testbench's logic
 * current over the clock rate). A kit inverter charging 0.75 pF at each falling edge draws the same.
 .param edge_load=0.75p
 .csparam tclk={tclk} trelease={trelease} tpd_on={tpd_on} tstop={tstop}
 
 * supplies, substrate and aggressor
-vsa supply_a 0 pwl(0 {supply_start} {ramp_end} {vdd})
-vsd supply_d 0 pwl(0 {supply_start*vddd/vdd} {ramp_end} {vddd})
+vsa supply_a 0 pwl(0 0 {ramp_end} {vdd})
+vsd supply_d 0 pwl(0 0 {ramp_end} {vddd})
 xnet supply_a supply_d clk vdda vssa vddd vssd vsub kirs_substrate
 
 * bit clock, stopped low for power-down
@@ -57,7 +57,7 @@ let t_inrush_end = trelease + 13n
 meas tran i_inrush max i(vmeter) from=$&trelease to=$&t_inrush_end
 let inrush_ma = i_inrush * 1e3
 
-* Droop at the edges once the rail has settled, against the digital supply's pin level
+* droop at the edges once the rail has settled, against the settled digital supply
 let t_settled = trelease + 100n
 meas tran vddl_low min v(vddl) from=$&t_settled to=$&tpd_on
 let droop_mv = (2 * half - vddl_low) * 1000
@@ -73,7 +73,6 @@ set inrush_ma = "$&inrush_ma"
 destroy all
 
 * case two, a 10 us supply ramp with pd low and the clock stopped, which the datasheet rules out
-alterparam supply_start = 0
 alterparam ramp_end = 10u
 alterparam pd_start = 0
 alterparam pd_end = 0
