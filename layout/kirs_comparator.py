@@ -1,13 +1,6 @@
 """Layout of the KIRS comparator core (preamplifier, StrongARM latch and SR latch) from IHP's PCells."""
 
-import os
-import sys
-
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
-sys.path += [kit, os.path.join(kit, "pycell4klayout-api", "source", "python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the library SG13_dev)
+from common import RING, Sheet
 
 # Device sizes
 # Instance -> (total width, length, fingers) in um, as in spice/kirs_preamp.sp, spice/kirs_strongarm.sp and
@@ -34,50 +27,11 @@ SIZES = {
 TAIL_COPIES = 8
 
 TRACK = 0.6  # pitch of Metal2 tracks and Metal3 trunks
-RING = 0.5  # width of a guard ring bar
 GAP = 1.2  # between the outer edges of two rings
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("kirs_comparator")
-
-LAYER = {name: layout.layer(*spec) for name, spec in {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "m2.text": (10, 25), "m3.text": (30, 25)}.items()}
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(LAYER[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def pcell(name, params):
-    return layout.create_cell(name, "SG13_dev", params)
-
-
-def instance(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
-
-
-def shapes_of(cell, layer):
-    region = db.Region(cell.begin_shapes_rec(LAYER[layer])).merged()
-    return sorted((shape.bbox().to_dtype(layout.dbu) for shape in region.each()), key=lambda b: b.left)
-
-
-def via1(x, y):
-    square("via1", x, y, 0.19)
-    box("m1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
-
-
-def gate_contact(x, y, length):
-    width = max(0.3, length)
-    box("poly", x - width / 2, y - 0.15, x + width / 2, y + 0.15)
-    square("cont", x, y, 0.16)
-    box("m1", x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+sheet = Sheet("kirs_comparator")
+box, square, pcell, instance = sheet.box, sheet.square, sheet.pcell, sheet.instance
+shapes_of, via1, gate_contact = sheet.shapes_of, sheet.via1, sheet.gate_contact
 
 
 # Wiring
@@ -314,26 +268,7 @@ class Group:
 
 def tap_ring(x0, y0, x1, y1, tap, net):
     """Ring bars outside the box (x0, y0, x1, y1), with a Metal2 track along the bottom and top bars."""
-    bars = [(x0 - RING, y0 - RING, x1 + RING, y0), (x0 - RING, y1, x1 + RING, y1 + RING),
-            (x0 - RING, y0, x0, y1), (x1, y0, x1 + RING, y1)]
-    for index, (bx0, by0, bx1, by1) in enumerate(bars):
-        box("activ", bx0, by0, bx1, by1)
-        box("m1", bx0, by0, bx1, by1)
-        horizontal = index < 2
-        low, high = (bx0, bx1) if horizontal else (by0 + 0.3, by1 - 0.3)
-        count = int((high - low - 0.36) / 0.42) + 1
-        start = (low + high) / 2 - (count - 1) * 0.21
-        for i in range(count):
-            along = start + 0.42 * i
-            middle = (by0 + by1) / 2 if horizontal else (bx0 + bx1) / 2
-            square("cont", along, middle, 0.16) if horizontal else square("cont", middle, along, 0.16)
-    if tap == "p":
-        box("psd", x0 - RING - 0.1, y0 - RING - 0.1, x1 + RING + 0.1, y0 + 0.1)
-        box("psd", x0 - RING - 0.1, y1 - 0.1, x1 + RING + 0.1, y1 + RING + 0.1)
-        box("psd", x0 - RING - 0.1, y0, x0 + 0.1, y1)
-        box("psd", x1 - 0.1, y0, x1 + RING + 0.1, y1)
-    else:
-        box("nwell", x0 - RING - 0.4, y0 - RING - 0.4, x1 + RING + 0.4, y1 + RING + 0.4)
+    sheet.tap_ring(x0, y0, x1, y1, tap)
     for bar_y in (y0 - RING / 2, y1 + RING / 2):
         for bx in (x0 - RING / 2, x1 + RING / 2):
             via1(bx, bar_y)
@@ -450,7 +385,7 @@ for index, net in enumerate(RAILS):
                 t[2], t[3] = min(t[2], -edge - TRACK * index - 0.15), max(t[3], edge + TRACK * index + 0.15)
         trunk(net, side * (edge + TRACK * index))
     rail_x, rail_bottom = trunks[-2][1:3]
-    top.shapes(LAYER["m3.text"]).insert(db.DText(net, db.DTrans(db.DVector(rail_x, rail_bottom))))
+    sheet.label("m3", net, rail_x, rail_bottom)
 
 draw_trunks()
 
@@ -461,11 +396,9 @@ for net, side in PORTS.items():
         port[2] = -port_x
     if side > 0 or net not in MIRROR:
         port[3] = port_x
-    top.shapes(LAYER["m2.text"]).insert(db.DText(net, db.DTrans(db.DVector(side * (port_x - 0.15), port[1]))))
+    sheet.label("m2", net, side * (port_x - 0.15), port[1])
 
 for net, y, x0, x1 in tracks:
     box("m2", x0, y - 0.15, x1, y + 0.15)
 
-output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/kirs_comparator.gds"
-os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-layout.write(output)
+sheet.write("build/gds/kirs_comparator.gds")

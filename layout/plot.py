@@ -1,4 +1,4 @@
-"""Renders the drawn comparator core to a PNG with the kit's layer colours."""
+"""Renders a drawn block to a PNG with the kit's layer colours."""
 
 import os
 import sys
