@@ -43,7 +43,4 @@ xmhold pass_gate on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 xmcasc gate vdd casc vsub sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ drain strip in the middle
 xmoff casc off vss vsub sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fast turn-off
 
-* wiring
-xw_gate gate vss cparasitic c=5f
-
 .ends kirs_tgate
