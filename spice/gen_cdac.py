@@ -40,8 +40,12 @@ def reason(size, units):
     return "minimum width" if size == MIN_WIDTH else f"{units} units in 0.4 ns"
 
 
+def unit_count(bit, side):
+    return 2 ** (bit - 1)
+
+
 def half(bit, side):
-    units = 2 ** (bit - 1)
+    units = unit_count(bit, side)
     plate = f"bot{bit}{side}"
     control = f"ctl_{side}{bit}"
     pmos = width(units, PMOS_PER_UNIT)
@@ -51,7 +55,6 @@ def half(bit, side):
                  f" $ {reason(pmos, units)}")
     lines.append(f"xdn{bit}{side} {plate} {control} vss vsub sg13_lv_nmos w={nmos:g}u l=0.13u {junctions(nmos)}"
                  f" $ {reason(nmos, units)}")
-    lines.append(f"xw{bit}{side} {plate} vss cparasitic c={1 + 0.1 * units:g}f")
     for index in range(units):
         lines.append(f"xc{bit}{side}_{index} top {plate} {UNIT}")
     return lines
@@ -67,9 +70,6 @@ def netlist():
         "* Every unit is its own instance, so each draws its own mismatch.",
         "* The driver PMOS bulk is on vdd. With its gate at vdd and its source at vref",
         "* it is held off by vdd - vref.",
-        "",
-        "* top-plate routing",
-        "xw_top top vss cparasitic c=40f",
         "",
         "* dummies",
         f"xdummy_ref top vref {UNIT}",
