@@ -1,9 +1,9 @@
 * KIRS constant-gm bias
 .subckt kirs_bias pd nbias vdd vss vsub
 
-* PMOS mirror
-xmirror_ref nbias pgate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ long, low VDS error
-xmirror_diode pgate pgate vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ matches xmirror_ref
+* PMOS mirror, drawn A B B A in one row, so each device is two fingers with shared sources inside
+xmirror_ref nbias pgate vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=0.76p ad=1.36p ps=4.76u pd=9.36u $ long, low VDS error
+xmirror_diode pgate pgate vdd vdd sg13_lv_pmos w=4u l=2u ng=2 as=0.76p ad=0.76p ps=4.76u pd=4.76u $ matches xmirror_ref
 
 * reference diode, the preamplifier tail copies it
 xref nbias nbias vss vsub sg13_lv_nmos w=2u l=1u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 5 uA, tail unit
@@ -35,10 +35,6 @@ xstart pgate kick arm vsub sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u
 xarm arm pd_b vss vsub sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ opens the leg in power-down
 xsense kick nbias vss vsub sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ on above VTN
 xcharge kick pd_b vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ re-arms in power-down
-xkick kick vdd cap_cmim w=4u l=4u $ 25 fF, several times the kick node
-
-* wiring
-xwire_n nbias vss cparasitic c=10f
-xwire_p pgate vss cparasitic c=5f
+xkick kick vdd cap_cmim w=4u l=4u $ 25 fF, about as much as the kick node's drawn wiring
 
 .ends kirs_bias
