@@ -38,15 +38,19 @@ spice/kirs_cdac.sp: spice/gen_cdac.py
 	python3 spice/gen_cdac.py > $@.tmp
 	mv $@.tmp $@
 
-# The comparator core is drawn from IHP's PCells by a klayout.db script
-layout: build/gds/kirs_comparator.gds
+# Every analog leaf is drawn from IHP's PCells by its own klayout.db script
+DRAWN = kirs_comparator kirs_cdac kirs_tgate kirs_bias
 
-build/gds/kirs_comparator.gds: layout/kirs_comparator.py
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/common.py
 	@mkdir -p $(@D)
-	$(PYTHON_EXE) layout/kirs_comparator.py $@
+	$(PYTHON_EXE) layout/$*.py $@
 
-layout-png: build/gds/kirs_comparator.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/kirs_comparator.png
+build/gds/kirs_cdac.gds: spice/gen_cdac.py
+
+layout-png: layout
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/plot.py build/gds/$$cell.gds doc/$$cell.png || exit 1; done
 
 convert: all
 	$(SIGNOFF) sim signoff/kirs.toml convert --corner typical -j 2
