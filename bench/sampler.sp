@@ -40,8 +40,8 @@ vtone_n inn_src step_n sin({vcm} {amp} {fin} {tstart + tconv} 0 180)
 rsrc_n inn_src vinn 100
 
 * switches
-xsw_p vinp top_p sample vdda vssa vsub kirs_tgate
-xsw_n vinn top_n sample vdda vssa vsub kirs_tgate
+xsw_p vinp top_p vinn sample vdda vssa vsub kirs_tgate
+xsw_n vinn top_n vinp sample vdda vssa vsub kirs_tgate
 
 * array controls held in the sampling state, through interface buffers
 xbuf_pa9 pa9 vssa vdda vssa sg13g2_buf_1

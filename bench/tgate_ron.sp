@@ -10,6 +10,7 @@ KIRS sampling switch on-resistance over the input range
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vsubstrate vsub 0 0
+vopposite opposite 0 0.65
 
 * two conversions, each ending in a sampling phase of three bit periods
 vctl ctl 0 pulse(0 {vdd} {toff} 100p 100p {ton - 100p} 200n)
@@ -33,15 +34,15 @@ vb7 b7 a7 {step}
 vb8 b8 a8 {step}
 vb9 b9 a9 {step}
 
-x1 a1 b1 ctl vdd vss vsub kirs_tgate
-x2 a2 b2 ctl vdd vss vsub kirs_tgate
-x3 a3 b3 ctl vdd vss vsub kirs_tgate
-x4 a4 b4 ctl vdd vss vsub kirs_tgate
-x5 a5 b5 ctl vdd vss vsub kirs_tgate
-x6 a6 b6 ctl vdd vss vsub kirs_tgate
-x7 a7 b7 ctl vdd vss vsub kirs_tgate
-x8 a8 b8 ctl vdd vss vsub kirs_tgate
-x9 a9 b9 ctl vdd vss vsub kirs_tgate
+x1 a1 b1 opposite ctl vdd vss vsub kirs_tgate
+x2 a2 b2 opposite ctl vdd vss vsub kirs_tgate
+x3 a3 b3 opposite ctl vdd vss vsub kirs_tgate
+x4 a4 b4 opposite ctl vdd vss vsub kirs_tgate
+x5 a5 b5 opposite ctl vdd vss vsub kirs_tgate
+x6 a6 b6 opposite ctl vdd vss vsub kirs_tgate
+x7 a7 b7 opposite ctl vdd vss vsub kirs_tgate
+x8 a8 b8 opposite ctl vdd vss vsub kirs_tgate
+x9 a9 b9 opposite ctl vdd vss vsub kirs_tgate
 
 .control
 set num_threads=1

@@ -27,6 +27,7 @@ DEVICES = {
     "xmoff": ("nmos", 4.0, 0.13, 1, ["casc", "vss"], ["off"]),
 }
 BOOT = (14.0, 14.0)  # xcb, boot_top on TopMetal1 and boot_bot on the Metal5 plate
+CROSS = (1.27, 1.27)  # xcross, b on TopMetal1 and opposite on the Metal5 plate
 
 TRACK = 0.6  # pitch of Metal2 tracks and Metal3 trunks
 MARGIN = 0.6  # from devices and tracks to the inside of a ring
@@ -52,7 +53,12 @@ BANDS = [
     [("nmos", "vsub", [["xmoff", "xmreset", "xmstart", "xmn4", "xmn3", "xmn2", "xmn1"]]),
      ("pmos", "vdd", [["xmp3", "xmp2", "xmp4", "xmp1", "xmhold"]])],
 ]
-PORTS = ["a", "b", "ctl", "vdd", "vss", "vsub"]
+PORTS = ["a", "b", "opposite", "ctl", "vdd", "vss", "vsub"]
+
+# The input is joined on one Metal2 track across the tops of its fingers, away from b's channel. On tracks
+# beside b the off switch coupled 4.7 fF from a to the top plate, and an input step during a conversion moved
+# the residue by 0.7 LSB.
+OVER = "a"
 
 
 class Device:
@@ -115,7 +121,8 @@ def channel_pins():
             for kind, net, rows, left, right in band:
                 for device in rows[r] if r < len(rows) else []:
                     for net_name, x in zip(device.strips, device.strip_x):
-                        pins[(b, r, 0)].setdefault(net_name, []).append(x)
+                        if net_name != OVER:
+                            pins[(b, r, 0)].setdefault(net_name, []).append(x)
                     for net_name, x in zip(device.gates, device.gate_x):
                         pins[(b, r, 1)].setdefault(net_name, []).append(x)
     pins[(0, 0, 0)].setdefault("boot_bot", []).append(stack_bot)
@@ -190,7 +197,7 @@ for net in sorted(slots, key=lambda n: -len(slots[n])):
 
 # Track levels
 # b, gate and boot_top take the levels nearest the devices, so their stubs are short.
-NEAREST = ["b", "gate", "boot_top", "a"]
+NEAREST = ["b", "gate", "boot_top"]
 
 
 def levels(spans):
@@ -272,10 +279,17 @@ for b, band in enumerate(columns):
                                 right + MARGIN, max(gate_y[n] for n in gates) + 0.45)
                 strapped_bar = strapped_box[1] - RING / 2
 
+        over = [(device, sx) for device in row for net, sx in zip(device.strips, device.strip_x) if net == OVER]
+        if over:
+            over_y = base + min(device.height for device, _ in over) - 0.25
+            track(OVER, over_y, min(sx for _, sx in over) - 0.15, max(sx for _, sx in over) + 0.15)
         for device in row:
             instance(device.cell, device.x, base)
             contact_y = base + device.height + 0.32
             for net, sx in zip(device.strips, device.strip_x):
+                if net == OVER:
+                    via1(sx, over_y)
+                    continue
                 low = strapped_bar if net in STRAPPED else strip_y[net]
                 box("m1", sx - 0.08, base + 0.1, sx + 0.08, low)
                 via1(sx, strip_y[net])
@@ -317,6 +331,24 @@ via_stack(stack_top, top_y, "m2", "tm1")
 box("tm1", cap_x + BOOT[0] - 1.0, top_y - 0.82, stack_top + 0.82, top_y + 0.82)
 
 
+# Cancellation capacitor
+# Right of the switch PMOS ring, where b's track leaves the ring to a stack up to the TopMetal1 plate. The Metal5
+# plate carries opposite out to the right.
+b_track = next(t for t in tracks if t[0] == "b")
+cross_stack = cell_right + 1.2
+b_track[3] = cross_stack + 0.2
+via_stack(cross_stack, b_track[1], "m2", "tm1")
+cross = pcell("cmim", {"w": f"{CROSS[0]}u", "l": f"{CROSS[1]}u"})
+cross_plate = shapes_of(cross, "m5")[0]
+cross_x = cross_stack + 1.4 - cross_plate.left
+cross_y = b_track[1] - cross_plate.center().y
+instance(cross, cross_x, cross_y)
+box("tm1", cross_stack - 0.82, b_track[1] - 0.82, cross_x + cross_plate.right - 0.3, b_track[1] + 0.82)
+plate_right = cross_x + cross_plate.right
+box("m5", plate_right - 0.1, b_track[1] - 0.3, plate_right + 1.0, b_track[1] + 0.3)
+sheet.label("m5", "opposite", plate_right + 0.7, b_track[1])
+
+
 # Trunks and ports
 for net, x in trunk_x.items():
     joined = [t for t in tracks if t[0] == net]
@@ -328,7 +360,7 @@ for net, x in trunk_x.items():
     if net in PORTS:
         sheet.label("m3", net, x, y0)
 for net in PORTS:
-    if net not in trunk_x:
+    if net not in trunk_x and net != "opposite":
         t = next(t for t in tracks if t[0] == net)
         sheet.label("m2", net, (t[2] + t[3]) / 2, t[1])
 

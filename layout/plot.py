@@ -30,6 +30,6 @@ while not iterator.at_end():
 
 view.zoom_fit()
 bbox = layout.top_cell().dbbox()
-height = 1600
-width = int(height * bbox.width() / bbox.height()) + 40
+scale = 1200 / max(bbox.width(), bbox.height())
+width, height = int(bbox.width() * scale) + 40, int(bbox.height() * scale) + 40
 view.save_image(png, width, height)

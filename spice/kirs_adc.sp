@@ -56,8 +56,8 @@ xiso_nb2 nb2_buf ctl_nb2 pd_logic vdd vss sg13g2_or2_1
 xiso_nb1 nb1_buf ctl_nb1 pd_logic vdd vss sg13g2_or2_1
 
 * sampling switches and arrays
-xsw_p vinp top_p sample_buf vdd vss vsub kirs_tgate
-xsw_n vinn top_n sample_buf vdd vss vsub kirs_tgate
+xsw_p vinp top_p vinn sample_buf vdd vss vsub kirs_tgate
+xsw_n vinn top_n vinp sample_buf vdd vss vsub kirs_tgate
 xdac_p top_p pa9_buf pa8_buf pa7_buf pa6_buf pa5_buf pa4_buf pa3_buf pa2_buf pa1_buf pb9_buf pb8_buf pb7_buf
 + pb6_buf pb5_buf pb4_buf pb3_buf pb2_buf pb1_buf vref vdd vss vsub kirs_cdac
 xdac_n top_n na9_buf na8_buf na7_buf na6_buf na5_buf na4_buf na3_buf na2_buf na1_buf nb9_buf nb8_buf nb7_buf

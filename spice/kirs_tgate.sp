@@ -1,6 +1,6 @@
 * KIRS sampling switch, bootstrapped CMOS transmission gate
 
-.subckt kirs_tgate a b ctl vdd vss vsub
+.subckt kirs_tgate a b opposite ctl vdd vss vsub
 
 * control buffer
 xmn1 ctl_n ctl vss vsub sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ light load on sample buffer
@@ -42,5 +42,10 @@ xmhold pass_gate on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=
 * widths it did, and xmcasc held 1.52 V at fast_hot with a 1.05 V input.
 xmcasc gate vdd casc vsub sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u $ drain strip in the middle
 xmoff casc off vss vsub sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ fast turn-off
+
+* Feedthrough cancellation. The switch's interleaved strips couple a to b while it is off, so an input that
+* moves during a conversion moves the residue. The other side's input couples to b by the same amount, and a
+* differential input then puts no charge on b.
+xcross b opposite cap_cmim w=1.27u l=1.27u $ equals the extracted a-to-b coupling
 
 .ends kirs_tgate
