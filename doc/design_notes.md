@@ -174,8 +174,9 @@ sizing decks of the same models.
   point is 0.09 mV and the delay 0.78 ns at typical. A 0.2 fF imbalance of clock coupling is worth about 1 mV at the
   input of this latch.
 - **The delay bench of the drawn core needs the bias.** Listing kirs_bias with no layout in the analog configuration
-  held the row to the schematic, so signoff failed it as not extracted. The delay bench now includes kirs_bias
-  itself as part of the bench, and the analog configuration lists only the drawn core.
+  held the row to the schematic, so signoff failed it as not extracted. The delay bench includes kirs_bias itself,
+  and now that the bias is drawn, signoff/kirs_comparator.toml lists it with its layout too, so the bench runs on
+  both extractions.
 - **The halves of a pair saw different neighbours (extracted).** The pair imbalance is the largest difference
   between one half's capacitance to a net and the other half's capacitance to that net's mirror image
   (`rules.imbalance_*_ff`, printed by layout/rules.py on the extraction, which leaves out the floating bodies of
@@ -224,6 +225,45 @@ sizing decks of the same models.
   samples read offsets of 1.49 to 6.44 mV (sigma 2.13 mV) on the layout of 5b6f3da and -5.95 to 2.41 mV
   (sigma 3.39 mV) on that of 47493f0, which is the scatter of five draws and not a shift. Over 30 samples the
   new layout gives a mean of -0.38 mV and a sigma of 3.06 mV (signoff sim, offset, typical, extracted core).
+
+## Drawn leaves
+
+The array, the switch and the bias are drawn by layout/kirs_cdac.py, layout/kirs_tgate.py and layout/kirs_bias.py,
+each judged by its own configuration. The figures here come from their extractions (capacitance only) in
+`signoff run` and `signoff sim` runs of those configurations, unless a note says otherwise.
+
+- **Sources open on narrow devices (LVS).** Metal1 stubs drawn down from a device's active edge missed the strips
+  of narrow PCells (the 0.15 um array drivers and the dogbone xmn4 of the switch), whose strips start 0.02 um
+  inside the active area. The stubs now start 0.1 um inside the strip.
+- **Short strips and track ends (DRC M1.d, M2.c1).** A via stack on a short drain strip left 0.084 um2 of Metal1,
+  and Metal2 tracks that ended at a via's centre missed the end-cap enclosure. Short strips get a pad, and every
+  track runs 0.15 to 0.3 um past its last via.
+- **The outer columns of the array were light.** With the TopMetal1 sheet ending at the edge of the outer plates,
+  the edge units missed the fringe that an inner unit gets from the sheet over its gaps, and the outer columns all
+  belong to half 9b, which came out 0.3 LSB light. An overhang of 0.25 um balances it, and 0.3, 0.35, 0.6 and 1.0 um
+  gave departures of 0.05, 0.11, 0.36 and 0.70 LSB (weights bench, typical).
+- **The dummy ring loaded the top plate.** At the smallest ring offset of 3.45 um the sheet saw 31 fF of the
+  grounded ring, and the capacitance that no bit drives was 39.7 fF against the 40 fF row. With the ring 5.3 um out
+  it is 27 fF at every corner.
+- **The weights bench read the drivers.** At 10 MHz the minimum-size drivers of bits 3 and 4 read about 0.03 LSB
+  light at slow_cold. The bench runs at 1 MHz, with 1 Gohm holding the top plate.
+- **Stray capacitance took the switch's boost.** The first drawing of the switch gave 142 ohm at slow_cold against
+  the 130 ohm row (114 ohm on the schematic). Every fF on gate or boot_top shares the boot capacitor's charge, about
+  1.4 to 2 ohm a fF at slow_cold, and an extraction with those capacitances removed gave 108.5 ohm. The devices on
+  the boosted gate now sit in one band between the boot_top well and the switch PMOS, with gate and boot_top on the
+  tracks nearest the devices, and the boot_top well is strapped on Metal1 with no tracks of its own: 127.3 ohm.
+- **Long bias trunks coupled.** Side by side, the nbias and pgate trunks coupled 9.4 fF and kick and pgate 8.4 fF.
+  With the vss and vdd trunks between them, both are 4.35 fF. The kick node still carries 22 fF of wiring, about as
+  much as its 25 fF capacitor, and start-up stays met because pd_b, to which 8 fF of it couples, rises at release.
+- **The off switch fed the input through to the top plate.** With all four leaves extracted, the convert bench at
+  typical gave three wrong codes (-0.5 LSB read 510, 1.5 LSB read 514, -2.5 LSB read 508), and runs with only one
+  leaf extracted showed that the switch alone did it. The bench moves the input 100 ns before the next sample, in
+  the middle of a conversion, and each small level read one code toward the next level. The switch's a and b
+  tracks ran side by side below its fingers and coupled 4.69 fF, so a step of 284 mV on each input moved the
+  residue by about 0.7 LSB. The input is now joined over the tops of its fingers (2.87 fF, the rest is the fingers'
+  own strips), and a cap_cmim of the same value from the other side's input (the port opposite) cancels the
+  differential part. A moving input, as any sine near Nyquist, would otherwise have put the same error on every
+  conversion.
 
 ## Converter model
 
