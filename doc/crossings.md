@@ -4,7 +4,9 @@ The three corners of CI hold process, supply and temperature together: slow devi
 devices at 1.32 V and 85 C. The crossings below pull them apart, and each block's shortest bench was run once at
 every one of them, outside CI, from crossings/kirs_crossings.toml, by the `signoff sim` runs listed under Runs.
 `make crossings` runs the same benches at the same crossings in one `signoff run`. The comparator is the drawn core,
-extracted with capacitance only. kirs_bias, kirs_tgate, kirs_cdac and kirs_logic_supply are schematics with estimated wire loads.
+extracted with capacitance only. The bias's startup bench was run again on the drawn bias, extracted the same way.
+The sampler and logic-supply figures below come from schematics of kirs_tgate, kirs_cdac and kirs_logic_supply with
+estimated wire loads, before the switch and the array were drawn.
 
 | Crossing | Devices | Supply | Temperature | Resistors, capacitors, bipolars |
 |---|---|---|---|---|
@@ -39,10 +41,14 @@ benches, with delays of 0.46 to 1.48 ns and noise of 0.30 to 0.40 mV.
 
 | Figure | Limit | slow_cold | fast_hot_low | slow_hot_low | fast_cold_high | ss, bcs | ff, wcs |
 |---|---|---|---|---|---|---|---|
-| settle_ns | at most 1000 | 111.0 | 88.6 | 112.5 | 80.3 | 94.0 | 98.3 |
-| ramp_current_ratio | at least 0.5 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
-| bias_current_ua | at least 3.3 | 6.72 | 13.74 | 9.86 | 10.61 | 8.65 | 11.80 |
-| pd_current_ua | | 0.0001 | 0.146 | 0.0099 | 0.0042 | 0.0001 | 0.163 |
+| settle_ns | at most 1000 | 121.3 | 98.3 | 123.8 | 87.8 | 103.8 | 107.1 |
+| ramp_current_ratio | at least 0.5 | 1.001 | 1.000 | 1.001 | 1.001 | 1.001 | 1.001 |
+| bias_current_ua | at least 3.3 | 6.73 | 13.80 | 9.90 | 10.64 | 8.68 | 11.83 |
+| pd_current_ua | | 0.0001 | 0.146 | 0.0099 | 0.0041 | 0.0001 | 0.163 |
+
+These are from the drawn bias. Its extraction settles 10 to 15 ns later than the schematic did (111.0, 88.6, 112.5,
+80.3, 94.0 and 98.3 ns at the same crossings), because its nets carry their drawn wiring (40 fF on nbias and 36 fF
+on pgate, against the 10 and 5 fF estimated before), and its currents are within 0.5 % of the schematic's.
 
 A first pass of this bench, with the StrongARM latch clocked behind the preamplifier, stopped with "Timestep too
 small ... trouble with node vdda" at fast_cold_high in the supply-ramp case and at the ff, wcs crossing in the
@@ -88,7 +94,10 @@ signoff/kirs_crossings.toml.
 Comparator and bias: `signoff sim crossings/kirs_crossings.toml delay noise startup --corner NAME --out
 build/crossings_runs/NAME`, one run a crossing, on 2026-12-25, with the drawn core as in signoff/kirs.toml. Each took
 about 7 minutes, mostly the startup bench. After the pair was widened, delay and noise were run again in the same
-way. The startup bench was not run again, because its bias sees only the preamplifier's tail, which did not change.
+way. The startup bench was not run again then, because its bias sees only the preamplifier's tail, which did not change.
+With the bias drawn, `signoff sim crossings/kirs_crossings.toml startup --corner NAME --out build/dev/xs_NAME` ran
+once at each crossing on 2026-12-26, three side by side, about 8 minutes a run, on the drawn and extracted bias and
+comparator core.
 Sampling switch and array: `signoff sim crossings/kirs_crossings.toml sampler --corner NAME --out
 build/crossings_sampler/NAME` on the final design, about 10 minutes a run with five side by side.
 Logic supply: `signoff sim crossings/kirs_crossings.toml logic_supply --corner NAME --out build/crossings_supply/NAME`
