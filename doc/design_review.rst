@@ -342,8 +342,10 @@ B1 and B5 belong to the offset trim, which is not built yet, and stay open in si
      - TopMetal1 straps can't be split on the unit pitch, and Metal5 joins under one sheet would grow the low bits'
        weights by 1.5 units.
      - serious
-     - Joins on Metal3 or Metal4 under each unit's own plate, and the sheet stopped inside the dummy ring.
-     - not built yet: the drawn array and its configuration (signoff/pending)
+     - Joins on Metal4 under each unit's own plate, gathered on Metal3 below the grid, and the sheet stopped 5 um
+       inside the dummy ring.
+     - weights bench of signoff/kirs_cdac.toml on the extracted array (rows binary_departure and
+       top_plate_undriven), gain_error on every bench with the four extractions
    * - B5
      - At slow_cold the short switch's NMOS is off at 0.65 V, so the first trim votes would still see the last
        sample.

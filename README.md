@@ -5,10 +5,11 @@ the sensor channels of a wearable health monitor that sits beside a busy process
 sensor bursts. The datasheet is doc/datasheet.md. Its comparator keeps its decisions while digital logic switches on
 the same clock edge. The defence is balance: both halves of the signal path are drawn and loaded alike, so supply,
 ground and substrate bounce arrive as common mode, and every testbench carries a lumped substrate network driven by
-64 switching kit inverters. The comparator core is drawn, checked and extracted, and every comparator and converter
-figure below comes from its extraction. The conversion control kirs_sar is clock-gated, and it sits on the digital
-supply behind a thick-oxide header that power-down opens, so its current is counted at transistor level by the power
-testbench, with the routed logic driving the converter.
+64 switching kit inverters. Every analog leaf (the comparator core, the capacitor array, the sampling switch and the
+bias) is drawn, checked and extracted, and every comparator and converter figure below comes from those
+extractions. The conversion control kirs_sar is clock-gated, and it sits on the digital supply behind a thick-oxide
+header that power-down opens, so its current is counted at transistor level by the power testbench, with the routed
+logic driving the converter.
 
 ```
  vinp --[100 ohm]--> kirs_tgate --> top_p ==+== kirs_cdac (P) <== ctl_pa/pb[9:1]
@@ -27,107 +28,119 @@ for the whole conversion. Full scale is 0.8 V differential, and one LSB is 1.562
 
 ## Results
 
-Every figure below comes from one whole `.ci/run` on a clean clone of main (commit 195a68f) with shared/ beside it
-and an empty HOME, on 2026-12-26 (signoff 1.6c, all four configurations side by side on 8 cores, nothing else
-running), unless the row says otherwise. The run took 6497 s and 659 core-minutes of user time, and it exited 0:
-signoff/kirs.toml (36 of 36 rows, its three planted faults caught), kirs_power.toml, kirs_comparator.toml and
-kirs_crossings.toml ended SIGNOFF PASS, and 332 tests passed. The comparator is the drawn kirs_comparator, extracted with capacitance only, in every
-testbench and in the model's comparator runs. kirs_bias, kirs_tgate and kirs_cdac are schematics with estimated wire
-loads. The logic runs as RTL in d_cosim in convert, and as the routed netlist at transistor level (kit cells with
-each net's extracted capacitance) in power. The datasheet, doc/datasheet.md, gives the same figures as an integrator
-reads them.
+Every figure below comes from one whole `.ci/run` on a clean clone of main (commit 0387e34) with shared/ beside it
+and an empty HOME, on 2026-12-26 (signoff 1.6c, all seven configurations side by side on 8 cores, nothing else
+running), unless the row says otherwise. The run took 6302 s and 768 core-minutes of user time, and it exited 0:
+signoff/kirs.toml (36 of 36 rows, its two planted faults caught), kirs_power.toml, kirs_comparator.toml,
+kirs_crossings.toml, kirs_cdac.toml, kirs_tgate.toml and kirs_bias.toml ended SIGNOFF PASS, and 332 tests passed.
+Every analog leaf is drawn and extracted with capacitance only, and every testbench and the model's block runs
+simulate the four extractions (comparator core, array, switch and bias). The logic runs as RTL in d_cosim in
+convert, and as the routed netlist at transistor level (kit cells with each net's extracted capacitance) in power.
+signoff marks these rows "on the schematic" in its own table, because the aggressor inverters of the substrate
+network, the logic's kit cells and kirs_logic_supply are simulated from their SPICE netlists. kirs_logic_supply, the
+logic's supply switch, is not drawn yet (signoff/pending). The datasheet, doc/datasheet.md, gives the same figures
+as an integrator reads them.
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| decision_delay | delay.delay_1mv_ns | at most 3 ns | 0.790 | 1.372 | 0.597 | met (extracted core) |
-| decision_delay_stretch | delay.delay_1mv_ns | at most 1.5 ns (stretch) | 0.790 | 1.372 | 0.597 | met (extracted core) |
-| offset_sigma | offset.offset_mv | sigma at most 5 mV | 3.06 (30 samples) | not run | not run | met (extracted core) |
-| input_noise | noise.noise_mv_rms | at most 0.5 mV rms | 0.278 | 0.259 | 0.305 | met (extracted core), estimate from .noise |
-| immunity | immunity.decision_errors | at most 0 errors | 0 | 0 | 0 | met (extracted core) |
-| function_typical | convert.wrong_codes | at most 0 codes | 0 | not run | not run | met (extracted core) |
-| function_corners (DR7) | convert.wrong_codes | at most 0 codes | 0 | 0 | 0 | met (extracted core) |
-| first_conversion | convert.first_code_error_lsb | at most 1 LSB | 0 | 0 | 0 | met (extracted core) |
-| active_current | power.active_current_ua | at most 350 uA | 115.2 | (89.2) | (155.0) | met (extracted core, routed logic) |
-| powerdown_current (DR2) | power.powerdown_current_ua | at most 1.0 uA | (0.017) | (0.003) | 0.599 | met (extracted core, routed logic) |
-| bias_startup | startup.settle_ns | at most 1000 ns | 94.3 | 111.0 | 84.0 | met (schematic bias) |
-| sndr | model.sndr_db | at least 56 dB, 5 seeds | 59.23 to 59.60 | 59.45 to 59.74 | 59.06 to 59.37 | met (model) |
-| model_delay_agreement | model.delay_agreement_pct | at most 20 % | 1.33 | (8.31) | (4.07) | met (model against the extracted core) |
-| model_dnl | model.dnl_lsb | stretch, no limit | 0.003 | 0.003 | 0.003 | printed (model, no mismatch) |
-| model_error_rate | model.decision_error_rate | stretch, no limit | 0.015 | 0.013 | 0.016 | printed (model) |
-| model_metastability_rate | model.metastability_rate | stretch, no limit, upper bound | 8.8e-62 | 4.8e-22 | 7.7e-65 | printed (model) |
+| decision_delay | delay.delay_1mv_ns | at most 3 ns | 0.790 | 1.373 | 0.598 | met (extracted) |
+| decision_delay_stretch | delay.delay_1mv_ns | at most 1.5 ns (stretch) | 0.790 | 1.373 | 0.598 | met (extracted) |
+| offset_sigma | offset.offset_mv | sigma at most 5 mV | 2.53 (30 samples) | not run | not run | met (extracted) |
+| input_noise | noise.noise_mv_rms | at most 0.5 mV rms | 0.278 | 0.259 | 0.304 | met (extracted), estimate from .noise |
+| immunity | immunity.decision_errors | at most 0 errors | 0 | 0 | 0 | met (extracted) |
+| function_typical | convert.wrong_codes | at most 0 codes | 0 | not run | not run | met (extracted) |
+| function_corners (DR7) | convert.wrong_codes | at most 0 codes | 0 | 0 | 0 | met (extracted) |
+| first_conversion | convert.first_code_error_lsb | at most 1 LSB | 0 | 0 | 0 | met (extracted) |
+| active_current | power.active_current_ua | at most 350 uA | 115.8 | (90.4) | (156.1) | met (extracted, routed logic) |
+| powerdown_current (DR2) | power.powerdown_current_ua | at most 1.0 uA | (0.017) | (0.003) | 0.598 | met (extracted, routed logic) |
+| bias_startup | startup.settle_ns | at most 1000 ns | 103.5 | 121.3 | 92.6 | met (extracted, also in kirs_bias.toml) |
+| sndr | model.sndr_db | at least 56 dB, 5 seeds | 59.35 to 59.44 | 59.39 to 59.52 | 59.11 to 59.26 | met (model) |
+| model_delay_agreement | model.delay_agreement_pct | at most 20 % | 1.33 | (8.31) | (4.14) | met (model against the extracted core) |
+| model_dnl | model.dnl_lsb | stretch, no limit | 0.053 | 0.077 | 0.045 | printed (model, no mismatch) |
+| model_error_rate | model.decision_error_rate | stretch, no limit | 0.014 | 0.013 | 0.016 | printed (model) |
+| model_metastability_rate | model.metastability_rate | stretch, no limit, upper bound | 2.0e-61 | 4.8e-22 | 2.7e-64 | printed (model) |
 | logic_bench | logic.failures | at most 0 | 0 (939 conversions) | | | met (RTL) |
 | logic_reset | logic_reset.unknown_outputs | at most 0 | 0 | | | met (RTL) |
 | logic_slack_slow | flow.slack_slow_ns | at least 0 ns | 0.128 | | | met (routed, slow library) |
 | logic_slack_fast | flow.slack_fast_ns | at least 0 ns | 0.122 | | | met (routed, fast library) |
 | logic_route_violations | flow.route_violations | at most 0 | 0 | | | met (routed) |
-| core_decision_delay (kirs_comparator.toml) | delay.delay_1mv_ns | at most 3 ns | 0.789 | 1.372 | 0.596 | met (extracted core) |
+| core_decision_delay (kirs_comparator.toml) | delay.delay_1mv_ns | at most 3 ns | 0.790 | 1.372 | 0.598 | met (extracted core and bias) |
 
 Rows of the project's own, for the findings of the design review (doc/design_review.rst), the crossings
-(doc/crossings.md), the logic's power budget, the model's planted fault and the rule script:
+(doc/crossings.md), the logic's power budget, the rule script and the drawn leaves' own configurations:
 
 | Row | Figure | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|---|
-| power_function (L1, W1) | power.wrong_codes | at most 0 codes | 0 | 0 | 0 | met (extracted core, routed logic) |
-| wake_edges (W3) | power.wake_edges | exactly 64 edges | 64 | 64 | 64 | met (extracted core, routed logic, schematic supply switch) |
-| ctl_delay (W2) | power.ctl_delay_ns | at most 1.5 ns | 0.850 | 1.372 | 0.591 | met (routed logic, schematic supply switch) |
+| power_function (L1, W1) | power.wrong_codes | at most 0 codes | 0 | 0 | 0 | met (extracted, routed logic) |
+| wake_edges (W3) | power.wake_edges | exactly 64 edges | 64 | 64 | 64 | met (extracted, routed logic, schematic supply switch) |
+| ctl_delay (W2) | power.ctl_delay_ns | at most 1.5 ns | 0.851 | 1.371 | 0.591 | met (routed logic, schematic supply switch) |
 | release_glitches (W4) | power.release_glitches | at most 0 crossings | 0 | 0 | 0 | met (routed logic, schematic supply switch) |
-| logic_current (L1, B7) | power.logic_current_ua | at most 60 uA | 54.5 | (47.9) | (66.0) | met (routed logic) |
+| logic_current (L1, B7) | power.logic_current_ua | at most 60 uA | 54.8 | (48.5) | (66.4) | met (routed logic) |
 | logic_powerdown (L1, B2) | power.logic_powerdown_ua | at most 0.2 uA | (0.004) | (0.0005) | 0.143 | met (routed logic, schematic supply switch) |
 | supply_release (W3) | logic_supply.release_vddl_share | at least 0.9 | 0.998 | 0.998 | 0.999 | met (schematic supply switch) |
 | supply_droop (W2) | logic_supply.droop_mv | at most 40 mV | 30.4 | 26.8 | 35.3 | met (schematic supply switch, switched load) |
 | supply_leakage (B2) | logic_supply.powerdown_ua | at most 0.2 uA | 0.003 | 0.0003 | 0.082 | met (schematic supply switch) |
-| gain_error (DR1) | convert.gain_error_pct | at most 5 % | 3.95 | 3.36 | 4.74 | met (extracted core) |
-| sampler_thd (DR4) | sampler.thd_db | at most -65 dB | -74.2 | -74.9 | -75.4 | met (extracted comparator, schematic switch and array) |
-| switch_vds (R4) | sampler.switch_vds_max_v | at most 1.5 V | 1.320 | 1.373 | 1.401 | met (schematic) |
-| switch_vgs (R4) | sampler.switch_vgs_max_v | at most 1.5 V | 1.266 | 1.174 | 1.373 | met (schematic) |
-| tail_margin (DR5) | noise.tail_margin_mv | at least 50 mV | 124.3 | 113.8 | 115.3 | met (extracted core) |
-| sr_glitches (DR6, R1) | delay.sr_glitches | at most 0 events | 0 | 0 | 0 | met (extracted core) |
-| bias_ramp (DR8) | startup.ramp_current_ratio | at least 0.5 | 1.000 | 1.000 | 1.000 | met (schematic bias) |
-| bias_floor (R3) | startup.bias_current_ua | at least 3.3 uA | 10.12 | 6.72 | 15.18 | met (schematic bias) |
-| immunity_mismatch (S2) | immunity.decision_errors | at most 0 errors, 5 seeds | 0 (5 seeds) | 0 (5 seeds) | 0 (5 seeds) | met (extracted core) |
-| sndr_typical | model.sndr_db | at least 56 dB | 59.59 | | | met (model), the row of the planted model fault |
-| model_inl (L6) | model.inl_lsb | stretch, no limit | 0.134 | 0.054 | 0.101 | printed (model, no mismatch, code density) |
+| gain_error (DR1) | convert.gain_error_pct | at most 5 % | 3.16 | 2.52 | 3.92 | met (extracted) |
+| sampler_thd (DR4) | sampler.thd_db | at most -65 dB | -75.2 | -74.7 | -75.3 | met (extracted) |
+| switch_vds (R4) | sampler.switch_vds_max_v | at most 1.5 V | 1.310 | 1.368 | 1.374 | met (extracted switch) |
+| switch_vgs (R4) | sampler.switch_vgs_max_v | at most 1.5 V | 1.265 | 1.190 | 1.374 | met (extracted switch) |
+| tail_margin (DR5) | noise.tail_margin_mv | at least 50 mV | 124.0 | 113.6 | 114.8 | met (extracted) |
+| sr_glitches (DR6, R1) | delay.sr_glitches | at most 0 events | 0 | 0 | 0 | met (extracted) |
+| bias_ramp (DR8) | startup.ramp_current_ratio | at least 0.5 | 1.001 | 1.001 | 1.001 | met (extracted bias) |
+| bias_floor (R3) | startup.bias_current_ua | at least 3.3 uA | 10.14 | 6.73 | 15.22 | met (extracted bias) |
+| immunity_mismatch (S2) | immunity.decision_errors | at most 0 errors, 5 seeds | 0 (5 seeds) | 0 (5 seeds) | 0 (5 seeds) | met (extracted) |
+| sndr_typical | model.sndr_db | at least 56 dB | 59.50 | | | met (model) |
+| model_inl (L6) | model.inl_lsb | stretch, no limit | 0.193 | 0.124 | 0.183 | printed (model, no mismatch, code density) |
 | model_code_error_rate (L3) | model.code_error_rate | stretch, no limit | 0 | 0 | 0 | printed (model) |
-| tail_margin (kirs_crossings.toml) | noise.tail_margin_mv | at least 50 mV | ss, 1.08 V, 85 C: 76.6 | | | met (extracted core) |
+| tail_margin (kirs_crossings.toml) | noise.tail_margin_mv | at least 50 mV | ss, 1.08 V, 85 C: 76.2 | | | met (extracted) |
 | lu_b, wide_metal_spacing (kirs_comparator.toml) | rules.*_violations | at most 0 | 0, 0 | | | met (drawn core) |
+| binary_departure (kirs_cdac.toml, B4) | weights.binary_departure_lsb | at most 0.1 LSB | 0.028 | 0.026 | 0.031 | met (extracted array) |
+| top_plate_undriven (kirs_cdac.toml, B4) | weights.undriven_ff | at most 40 fF | 27.3 | 27.5 | 27.1 | met (extracted array) |
+| on_resistance (kirs_tgate.toml) | ron.ron_max_ohm | at most 130 ohm | 79.4 | 127.5 | 62.9 | met (extracted switch) |
+| bias_startup, bias_floor, bias_ramp (kirs_bias.toml) | startup.* | as above | 103.5, 10.14, 1.001 | 121.3, 6.73, 1.001 | 92.6, 15.22, 1.001 | met (extracted bias and core) |
 
 Figures in brackets are measured by the same runs at corners where the specification gives no limit. The power
 testbench at slow_cold runs in signoff/kirs_power.toml, beside kirs.toml, so that it starts at the beginning of CI.
 The power-down row is judged at fast_hot alone, as the specification gives it, and the active current at typical
 alone. Both come from the power testbench, which wakes the IP from power-down and counts the analog supply and the
-logic's metered supply: at typical the analog core draws 60.7 uA and the logic 54.5 uA (0.91 pC a cycle) while
-converting, and at fast_hot in power-down the analog core draws 0.456 uA and the logic side (header, release and
-clamps) 0.143 uA. The wider header of the logic's supply leaks about 0.03 uA more there than the first one. convert
-prints the analog core's own currents under the same names as before, with no row:
-60.5, 41.2 and 88.9 uA converting, 0.594 uA in power-down at fast_hot. Other figures of the
-same runs: the reference draws 8.20, 8.92, 7.49 uA on average over the fifteen
-conversions of convert, the preamplifier gain is 5.19, 4.96, 5.22, the bias current is 10.1,
-6.7, 15.2 uA, the converter's offset is -0.09, 0.00, -0.11 LSB, and the model gives
-an SNDR at -0.5 dBFS of 59.99, 60.17, 59.89 dB, a reach of 776.5, 777.2, 775.5 mV and an INL from the
-weights alone of 0.004, 0.004, 0.004 LSB without mismatch (typical, slow_cold and fast_hot in that
-order). The four planted faults were all caught: a bias resistor with a slipped decimal (input_noise), a guard ring
-on the wrong net (LVS of kirs_comparator), a decision written one bit off in kirs_sar (logic_bench), and a top-plate
-routing load with a slipped decimal in the array's generator (sndr_typical).
+logic's metered supply: at typical the analog core draws 61.0 uA and the logic 54.8 uA (0.91 pC a cycle) while
+converting, and at fast_hot in power-down the analog core draws 0.455 uA and the logic side (header, release and
+clamps) 0.143 uA. convert prints the analog core's own currents under the same names, with no row: 61.1, 41.7 and
+89.5 uA converting, 0.580 uA in power-down at fast_hot. Other figures of the same runs: the reference draws 15.3,
+16.0 and 14.6 uA on average over the fifteen conversions of convert (8.2, 8.9 and 7.5 uA with the schematic array,
+because the drawn array's small bits couple their bottom plates to each other, doc/design_notes.md), the
+preamplifier gain is 5.20, 4.97, 5.23, the bias current is 10.1, 6.7, 15.2 uA, the converter's offset is 0.05,
+-0.06, -0.03 LSB, and the model gives an SNDR at -0.5 dBFS of 59.90, 60.12, 59.84 dB, a reach of 780.7, 782.0,
+779.1 mV and an INL from the weights alone of 0.093, 0.145, 0.084 LSB without mismatch (typical, slow_cold and
+fast_hot in that order). Against the run with the schematic array, switch and bias, the gain error fell by about
+0.8 % at every corner, because the drawn top plate carries 27 fF that no bit drives against the 40 fF estimated
+before, and the model's DNL without mismatch rose from 0.003 to about 0.05 LSB with the drawn weights. The four
+planted faults were all caught: a bias resistor with a slipped decimal in schematic and layout (input_noise), a
+guard ring on the wrong net (LVS of kirs_comparator), a decision written one bit off in kirs_sar (logic_bench), and
+the joins of two array halves swapped in generator and layout (binary_departure of kirs_cdac.toml, 1.006 LSB).
 
 The comparator's wiring was balanced before this run (doc/design_review.rst, L4). The rule script reads the largest
-coupling imbalance of a pair as 0.119 fF (latch_p and latch_n to vdd), against 0.386 fF before. Against the run before it, the decision delay grew by about 3 % with the
-longer wiring, and the trip point without mismatch is 0.049 mV at every corner.
+coupling imbalance of a pair as 0.119 fF (latch_p and latch_n to vdd). The trip point without mismatch is 0.049 mV at
+every corner.
 
 Records outside CI, from earlier designs and not run again on this one: the offset over 200 mismatch samples at
 typical was 3.26 mV (doc/offset_200.md, `make offset-200`, comparator before its wiring was balanced), and 64
 transistor conversions of a tone compared code by code with the model are in doc/model_vs_transistors.md (`make
 fft`), which found that the transistors convert with 1.0 % more gain than the model's small-signal weights give. The
 model's sweeps and linearity in doc/model_records.md and the datasheet's curves come from `make records` on the model
-runs of the CI run on 146b382, whose model figures this run repeats.
+runs of the CI run on 146b382, with the schematic array, switch and bias.
 
-The whole CI run took 108 minutes on 8 cores and 659 core-minutes of user time, which is far more than a machine of
-2 cores can finish in 120 minutes (signoff/pending), and more than the 60 minutes aimed at on 8 cores. The three
-power runs set its length. Each evaluates about 3300 PSP transistors at every Newton iteration, and with ngspice's
-own truncation tolerance, which the release from power-down needs (doc/design_notes.md), each took 95 to 105 minutes
-of wall time beside the other benches, against 63 to 70 minutes in `signoff sim` runs with four to six simulations
-beside them. After this run, .ci/run was changed to raise the priority of the power runs over the short benches
-(renice), which changes no figure and was not timed in a whole run. Convert took about 20 minutes of CPU a corner
-with xtrtol=7 and a 1 ns print step, kept after a comparison at the three corners (doc/design_notes.md).
+Before the whole CI, one convert run and one power run at typical were timed on the four extractions with
+`signoff sim`, beside five to eight other simulations: convert took 25 minutes, power 75 minutes (the power run
+before the switch gained its cancellation capacitor). The whole CI run took 105 minutes on 8 cores and 768
+core-minutes of user time, which is far more than a machine of 2 cores can finish in 120 minutes and far more than
+the 30 minutes aimed at on 8 cores (signoff/pending). The three power runs set its length, at 85 to 103 minutes of
+wall time each beside the other benches. Each evaluates about 3300 PSP transistors at every Newton iteration with
+ngspice's own truncation tolerance, which the release from power-down needs (doc/design_notes.md). Convert took
+about 23 minutes of CPU a corner (41 minutes of wall time) with xtrtol=7 and a 1 ns print step, kept after a comparison at the three corners
+(doc/design_notes.md). Of the configurations of the drawn leaves, kirs_cdac.toml and kirs_tgate.toml finished
+within 3 minutes, and kirs_bias.toml, whose start-up runs and DRC of the bias and the comparator core run one at a
+time on its one core, within 72 minutes, beside the power runs.
 
 ## Drawn comparator core
 
@@ -150,18 +163,67 @@ LU.b and the wide-metal spacing rules (layout/rules.py). The script also prints,
 inn, amp_p and amp_n, latch_p and latch_n, inner_p and inner_n), the largest difference between the two halves'
 extracted capacitance to any net and to that net's mirror image (imbalance_*_ff). The same extraction stands in for the three schematics in
 every bench of signoff/kirs.toml, so the comparator rows, the converter rows and the start-up and sampler benches run
-on the drawn core. kirs_bias, kirs_tgate and kirs_cdac are not drawn, and stay schematics with estimated wire loads.
+on the drawn core.
+
+## Drawn array, switch and bias
+
+The other three analog leaves are drawn the same way, each by its own short klayout.db script from IHP's PCells, with
+the shapes, vias and tap rings that every script needs in layout/common.py. Each has its own configuration of kind
+analog, which runs the kit's DRC deck, LVS and a capacitance-only extraction and judges the extraction on a short
+testbench of its own. signoff/kirs.toml lists all four drawn leaves with their layout keys, so every testbench and
+the model simulate the four extractions and no estimated wire load is left in them.
+
+| Cell | Script | Size | Configuration and its rows |
+|---|---|---|---|
+| kirs_cdac | layout/kirs_cdac.py | 93.2 x 125.3 um | signoff/kirs_cdac.toml: binary_departure (at most 0.1 LSB), top_plate_undriven (at most 40 fF) |
+| kirs_tgate | layout/kirs_tgate.py | 48.3 x 28.4 um | signoff/kirs_tgate.toml: on_resistance (at most 130 ohm) |
+| kirs_bias | layout/kirs_bias.py | 33.8 x 65.8 um | signoff/kirs_bias.toml: bias_startup (locked), bias_floor, bias_ramp |
+
+The array holds one side's 1024 units (1022 bit units and the two top-plate dummies on vref and vss) as a 32 x 32
+grid of cap_cmim 1.15 um squares at a 2.59 um pitch, inside a ring of 132 dummy units with both plates on vss. The
+top plate is one TopMetal1 sheet that overhangs the outer plates by 0.25 um, which gives the edge units the fringe
+that the inner ones get, and stops 5 um short of the ring, which keeps the ring's capacitance off the top plate.
+Bits 9, 8 and 7 take whole columns, interleaved and mirrored about the centre, bit 6 takes one column a side split
+at the middle row and crossed over, and bits 1 to 5 and the two dummies fill the two middle columns, mirrored about
+the middle row. Each unit drops through Via4 onto its half's Metal4 track under its own plate, so no join runs
+under the sheet between the plates (doc/design_review.rst, B4), and the halves are gathered on Metal3 below the
+grid to their drivers, which sit along the bottom edge in their guard rings. The weights testbench (bench/
+cdac_weights.sp) drives vref with a 1 MHz source and reads each half's share of the top plate by `.ac`, and the
+total capacitance with the top plate driven. binary_departure is the largest distance of a half's share from its
+unit count after one gain fitted over the 18 halves, and top_plate_undriven is the top plate's capacitance to
+everything that no bit and no vref drives. The planted fault cdac_half_joins_swapped swaps the joins of halves 1a
+and 2a in the generator and the layout script alike, so LVS still matches, and the weights row catches it.
+
+The switch keeps the devices on the boosted gate in one band between the boot_top well and the switch PMOS,
+because every fF on gate or boot_top takes a share of the boot capacitor's charge (about 1.5 ohm of on-resistance a
+fF at slow_cold). The input is joined on a track over the tops of the switch's fingers, and the top plate on a track below them. While the
+switch is off its fingers still couple 2.9 fF from the input to the top plate, so an input that moves during a
+conversion moves the residue. A cap_cmim of the same value from the other side's input (the port opposite) cancels
+the differential part (doc/design_notes.md). The on-resistance testbench (bench/tgate_ron.sp) runs nine switches at
+0.25 to 1.05 V through two conversion periods and reads the current into a source 10 mV above the input late in the
+second sampling phase.
+
+The bias has its PMOS mirror as one four-finger row (A B B A) with a dummy at each end, the reference between its
+four copies (W W R W W) with dummies, the rppd resistor between two dummy resistors in its own ptap ring, and the
+three cap_cmim above the PMOS. The vss and vdd trunks run between the nbias, pgate and kick trunks, which halved
+their coupling.
+
+![kirs_cdac](doc/kirs_cdac.png)
+
+![kirs_tgate](doc/kirs_tgate.png)
+
+![kirs_bias](doc/kirs_bias.png)
 
 ## Converter model
 
 SNDR, DNL and the error rates can't come from transistor runs within CI, so model/kirs_model.py converts with the
 converter's equations, on parameters that it measures itself at the corner and mismatch seed that signoff gives it.
 It is the command bench `model`, and its four block runs use the same netlists as every other bench (the extracted
-comparator core, the schematic bias, switch and array):
+comparator core, array, switch and bias):
 
 | Block run | Deck | What the model takes |
 |---|---|---|
-| weights | model/decks/weights.sp | `.ac` with vref as the only source, one half of one bit at a time, on kirs_adc with the switches open: the share of each half of the top-plate capacitance, with the switch, comparator and wire loads attached and not renormalised, and the total top-plate capacitance for kT/C |
+| weights | model/decks/weights.sp | `.ac` with vref as the only source, one half of one bit at a time, on kirs_adc with the switches open: the share of each half of the top-plate capacitance, with the switch, comparator and their drawn wiring attached and not renormalised, and the total top-plate capacitance for kT/C |
 | noise | bench/noise.sp | the comparator's input-referred noise, the estimate from `.noise` that the noise bench makes |
 | comparator | model/decks/comparator.sp | trip point by bisection, then decisions at 100, 30, 10, 3, 1 and 0.3 mV of each sign. On the worse polarity, tau of t = t0 + tau ln(0.1 V/V) is the slope over 0.3, 1 and 3 mV, where regeneration sets the delay, and t0 the intercept over 10, 30 and 100 mV with that slope |
 | sampling | model/decks/sampling.sp | twelve single tracking phases of a near-Nyquist tone at -1 dBFS on kirs_adc, one ngspice run each, each started from the sample of the conversion before and read 8 ns after the switch opens. A phase whose operating point fails is run again 3 degrees on. The held error is fitted as a polynomial in level and slope |
@@ -182,7 +244,7 @@ The figures are:
 | metastability_rate | upper bound: the density of the comparator input near zero times the width of the band that resolves too late, with the delay extended below 0.3 mV at the steepest slope measured between neighbouring overdrives (tau_steepest_ps) |
 | delay_agreement_pct | model delay at 1 mV against the transistor delay at 1 mV of the same run |
 
-A model run took 7 to 10 minutes in the CI run named under Results, with eleven runs sharing eight cores. Most of it goes to the twelve tracking
+A model run took about 11 minutes in the CI run named under Results, with eleven runs sharing eight cores. Most of it goes to the twelve tracking
 phases (about three minutes on a loaded machine) and the comparator decisions (about two), and the cuts that were
 tried beyond those made moved the figures (doc/design_notes.md). `python3 model/kirs_model.py --parameters FILE
 --inputs INPUTS --noise off` converts a list of inputs (one differential voltage a line, with its slope in V/s as an
@@ -192,9 +254,9 @@ optional second column) on the parameters that a run saved in its folder (parame
 
 | Block | File | Function |
 |---|---|---|
-| kirs_bias | spice/kirs_bias.sp | Constant-gm beta multiplier on an rppd resistor, start-up leg, power-down |
-| kirs_tgate | spice/kirs_tgate.sp | Bootstrapped CMOS sampling switch with its own driver |
-| kirs_cdac | spice/kirs_cdac.sp | One side of the split binary array with its bottom-plate drivers, generated by spice/gen_cdac.py |
+| kirs_bias | spice/kirs_bias.sp, layout/kirs_bias.py | Constant-gm beta multiplier on an rppd resistor, start-up leg, power-down |
+| kirs_tgate | spice/kirs_tgate.sp, layout/kirs_tgate.py | Bootstrapped CMOS sampling switch with its own driver, and the capacitor from the other side's input that cancels its feedthrough |
+| kirs_cdac | spice/kirs_cdac.sp, layout/kirs_cdac.py | One side of the split binary array with its bottom-plate drivers, netlist generated by spice/gen_cdac.py |
 | kirs_preamp | spice/kirs_preamp.sp | Resistively loaded NMOS preamplifier that isolates the array from kickback |
 | kirs_strongarm | spice/kirs_strongarm.sp | StrongARM latch |
 | kirs_srlatch | spice/kirs_srlatch.sp | NAND SR latch with inputs skewed low |
@@ -224,11 +286,11 @@ figures below are from the CI run named under Results.
 | falling edges from pd to ready (wake_edges) | 64 | 64 | 64 | exactly 64 |
 | crossings at the arrays' drivers from pd to the first sample (release_glitches) | 0 | 0 | 0 | at most 0 |
 | vddl's lowest point below vddd while converting (vddl_droop_mv) | 32.4 | 25.1 | 41.9 | |
-| falling edge of clk to the latest DAC line or comp_en at mid-supply (ctl_delay_ns) | 0.850 | 1.372 | 0.591 | at most 1.5 |
+| falling edge of clk to the latest DAC line or comp_en at mid-supply (ctl_delay_ns) | 0.851 | 1.371 | 0.591 | at most 1.5 |
 | rising edge of clk to the clear of the DAC lines (clear_delay_ns) | 1.157 | 1.872 | 0.825 | |
 
 The DAC lines' delay is the flow's clock-to-output as the transistors see it on the drooping vddl. The flow gives
-1.37 ns at its slow library with a 5 % derate on an ideal rail, and the slow_cold run gives 1.372 ns with vddl 25.1 mV
+1.37 ns at its slow library with a 5 % derate on an ideal rail, and the slow_cold run gives 1.371 ns with vddl 25.1 mV
 low, about the flow's derated figure, so the derate covers the droop that is left. With the first switch (200 um and 4 pF) the droop was 82 mV at
 typical (doc/design_notes.md). kirs_sar's pd must be high, or rst_n low, while vddd ramps up at power-up (datasheet).
 
@@ -241,19 +303,21 @@ thread, in the CI run named under Results, where eleven runs shared eight cores.
 
 | Bench | Circuit and stimulus | Figures | Time a run |
 |---|---|---|---|
-| convert | kirs_adc with kirs_sar in d_cosim. Power-down entered during a sampling phase with the clock stopped, release, the 64-cycle hold, then 15 conversions: plus and minus 0.5, 1.5, 2.5 and 4.5 LSB, six large levels whose codes exercise every data bit both ways against its neighbours, and the first level again | wrong_codes, gain_error_pct, offset_lsb, first_code_error_lsb, and the analog core's own active_current_ua, reference_current_ua and powerdown_current_ua, which no row judges | 23 |
-| power | kirs_adc driven by the routed kirs_sar at transistor level (no d_cosim), the logic on vddd through kirs_logic_supply and a 0 V meter. The IP powers up asleep, pd is released at 20 ns, the 64-cycle hold follows, then three conversions (-2.5 LSB, 0.557 V, 2.5 LSB) and power-down with the clock stopped, 400 ns. meas/power_timing.py times every DAC line and comp_en from the falling edge of clk, and counts the crossings of the isolated lines from the release to the first sample | active_current_ua, powerdown_current_ua, analog_current_ua, logic_current_ua, logic_charge_pc, analog_powerdown_ua, logic_powerdown_ua, reference_current_ua, wrong_codes, wake_edges, release_ns, release_vddl_share, vddl_droop_mv, ctl_delay_ns, clear_delay_ns, release_glitches | about 95 |
+| convert | kirs_adc with kirs_sar in d_cosim. Power-down entered during a sampling phase with the clock stopped, release, the 64-cycle hold, then 15 conversions: plus and minus 0.5, 1.5, 2.5 and 4.5 LSB, six large levels whose codes exercise every data bit both ways against its neighbours, and the first level again | wrong_codes, gain_error_pct, offset_lsb, first_code_error_lsb, and the analog core's own active_current_ua, reference_current_ua and powerdown_current_ua, which no row judges | 41 |
+| power | kirs_adc driven by the routed kirs_sar at transistor level (no d_cosim), the logic on vddd through kirs_logic_supply and a 0 V meter. The IP powers up asleep, pd is released at 20 ns, the 64-cycle hold follows, then three conversions (-2.5 LSB, 0.557 V, 2.5 LSB) and power-down with the clock stopped, 400 ns. meas/power_timing.py times every DAC line and comp_en from the falling edge of clk, and counts the crossings of the isolated lines from the release to the first sample | active_current_ua, powerdown_current_ua, analog_current_ua, logic_current_ua, logic_charge_pc, analog_powerdown_ua, logic_powerdown_ua, reference_current_ua, wrong_codes, wake_edges, release_ns, release_vddl_share, vddl_droop_mv, ctl_delay_ns, clear_delay_ns, release_glitches | 85 to 103 |
 | logic_supply | kirs_logic_supply alone, its switched rail loaded by an sg13g2_inv_8 that charges 0.75 pF at every falling edge of clk, as the routed logic draws. Release from power-down with the supply up, 24 clock cycles, power-down with the clock stopped, then a 10 us supply ramp with pd low | release_ns, release_vddl_share, inrush_ma, droop_mv, powerdown_ua, ramp_release_vddl_v, ramp_pd_logic_peak_v | 2 to 4 |
-| sampler | kirs_tgate and kirs_cdac through a 100 ohm source, the comparator on the top plates, a near-Nyquist tone at -1 dBFS after a full-scale step, held samples read after the switch opens | thd_db, thd_late_db, settle_error_lsb, switch_vds_max_v, switch_vgs_max_v | about 20 |
+| sampler | kirs_tgate and kirs_cdac through a 100 ohm source, the comparator on the top plates, a near-Nyquist tone at -1 dBFS after a full-scale step, held samples read after the switch opens | thd_db, thd_late_db, settle_error_lsb, switch_vds_max_v, switch_vgs_max_v | about 28 |
 | delay | kirs_bias and kirs_comparator, each input through 1 kohm into 2.2 pF. Trip point by bisection, then six decisions at 1 mV (below, three above, two below) | delay_1mv_ns (worse polarity), trip_mv, sr_glitches | 2 |
 | offset | as delay, trip point by bisection, 30 mismatch samples | offset_mv | 1 a sample |
 | noise | .noise of the preamplifier, and of one latch input device at its mid-integration bias | noise_mv_rms, preamp_noise_mv_rms, latch_noise_mv_rms, preamp_gain, tail_margin_mv | 0.05 |
 | immunity | as delay, trip point with the aggressor still and running (both searched over 40 mV either side), then a warm-up decision and 100 judged decisions at alternating 3 mV with the aggressor running | decision_errors, trip_shift_mv, sr_glitches | 5 to 6 |
-| startup | kirs_bias with the comparator as load and its clock held low. Release from power-down with the supply up, and a 10 us supply ramp with pd low | settle_ns, bias_current_ua, ramp_current_ratio, pd_current_ua | 12 |
+| startup | kirs_bias with the comparator as load and its clock held low. Release from power-down with the supply up, and a 10 us supply ramp with pd low | settle_ns, bias_current_ua, ramp_current_ratio, pd_current_ua | 15 |
 | rules (drawn core) | layout/rules.py on the GDS of kirs_comparator | lu_b_violations, wide_metal_violations, lu_b_nplus_areas | seconds |
+| weights (kirs_cdac.toml) | one extracted array with its drivers, vref driven at 1 MHz, one half's line low at a time, then the top plate driven | binary_departure_lsb, undriven_ff, unit_ff, total_ff, reference_ff, weight_* | seconds |
+| ron (kirs_tgate.toml) | nine extracted switches at 0.25 to 1.05 V, each with its top plate held 10 mV above its input, through two conversion periods | ron_max_ohm, ron_min_ohm, ron_max_level_v, stress_vds_max_v, stress_vgs_max_v, stress_bulk_max_v | seconds |
 | logic | kirs_sar in Icarus beside its reference model, with holds of 8 and 64 cycles. Random decisions, then an ideal comparator on the DAC lines (end codes, alternating codes, random codes), then pd in both phases of every cycle with the clock running and with it stopped at once, pd again during the hold, pd pulses between two edges, rst_n in every cycle and rst_n during power-down | failures, conversions | seconds |
 | logic_reset | kirs_sar in Icarus from rst_n low at time 0, with pd low or high, comp 0, 1 or unknown, and the clock running or stopped at either level. Release, conversions, power-down with the clock running and then stopped, and power-down with the clock stopped at once | unknown_outputs | seconds |
-| model | model/kirs_model.py and its four block runs (see Converter model) | sndr_db, sndr_half_dbfs_db, reach_mv, dnl_lsb, inl_lsb, inl_weights_lsb, decision_error_rate, code_error_rate, metastability_rate, tau_steepest_ps, delay_agreement_pct | 7 to 10 |
+| model | model/kirs_model.py and its four block runs (see Converter model) | sndr_db, sndr_half_dbfs_db, reach_mv, dnl_lsb, inl_lsb, inl_weights_lsb, decision_error_rate, code_error_rate, metastability_rate, tau_steepest_ps, delay_agreement_pct | about 11 |
 | fft (outside CI) | kirs_adc with kirs_sar in d_cosim, 64 conversions of a tone with 31 cycles in them at -1 dBFS, started from reset | codes, tone value and slope at each sampling instant | about 60 |
 | flow | kirs_sar through the kit's stock OpenROAD flow (flow/config.mk, flow/kirs_sar.sdc), then OpenSTA at the slow and fast libraries | slack_slow_ns, slack_fast_ns, route_violations, clock_to_output_ns | 1 |
 
@@ -324,8 +388,8 @@ OpenROAD and Yosys with OpenROAD-flow-scripts in `FLOW_HOME`, and `signoff`, the
 design machines. Only a run of `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the list of open items in signoff/pending.
 
-The main job builds the logic, the DAC netlist and the comparator layout, then converts the fifteen levels of the
-convert testbench at the typical corner on the extracted comparator and prints the codes (about 20 minutes):
+The main job builds the logic, the DAC netlist and the four layouts, then converts the fifteen levels of the
+convert testbench at the typical corner on the four extractions and prints the codes (about 25 minutes):
 
     make convert
 

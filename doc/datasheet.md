@@ -21,7 +21,7 @@ The pins of the IP as an integrator wires it. kirs_sar drives the control inputs
 | Pin | Part | Direction | Function |
 |---|---|---|---|
 | vinp, vinn | kirs_adc | analog in | Differential input, common mode 0.65 V, full scale plus and minus 0.8 V differential |
-| vref | kirs_adc | analog in | 0.8 V reference for the DAC drivers, about 8 uA on average |
+| vref | kirs_adc | analog in | 0.8 V reference for the DAC drivers, about 15 uA on average |
 | vdd, vss | kirs_adc | supply | Analog supply, 1.08 to 1.32 V, and its ground |
 | vsub | kirs_adc | bias | Substrate tie of the guard rings, to the analog ground at one point |
 | vddd | kirs_logic_supply | supply | Digital supply, the same level as vdd. kirs_sar runs from it through the header |
@@ -89,7 +89,7 @@ and kirs_sar wakes through its clear at the release, and with rst_n low it is cl
 
 Every figure below comes from one of three runs, named in the last column:
 
-- CI: one whole `.ci/run` on a clean clone of commit 195a68f, 2026-12-26, 8 cores. Typical is tt, 1.2 V, 27 C,
+- CI: one whole `.ci/run` on a clean clone of commit 0387e34, 2026-12-26, 8 cores. Typical is tt, 1.2 V, 27 C,
   slow_cold is ss, 1.08 V, -20 C, and fast_hot is ff, 1.32 V, 85 C, with the resistor and capacitor corners to match.
   Mismatch figures use five fixed seeds at each corner (thirty at typical for the offset). The power testbench at
   slow_cold is its run of signoff/kirs_power.toml.
@@ -97,8 +97,8 @@ Every figure below comes from one of three runs, named in the last column:
 - flow: the flow bench of the same CI run, kirs_sar through the stock OpenROAD flow at the kit's slow and fast
   libraries.
 
-The netlist is named beside the run. "Extracted" means the drawn comparator core extracted with capacitance only,
-with kirs_bias, kirs_tgate and kirs_cdac as schematics with estimated wire loads. "Routed logic" means kirs_sar as the
+The netlist is named beside the run. "Extracted" means every drawn analog leaf (comparator core, array, switch and
+bias) extracted with capacitance only. "Routed logic" means kirs_sar as the
 flow's routed netlist of kit cells with each net's extracted capacitance, at transistor level, on its switched supply.
 The currents come from the power testbench, which runs the whole IP that way, and the figures of convert, which runs
 kirs_sar as RTL, are given only for the reference. "Model" means model/kirs_model.py on
@@ -114,34 +114,34 @@ the row says so, the mismatch samples. Typ is typical without mismatch.
 | Supply vdd | | 1.08 | 1.2 | 1.32 | V | specification |
 | Reference vref | | | 0.8 | | V | specification |
 | Temperature | | -20 | | 85 | C | specification |
-| SNDR | 2.4997 MHz tone, -1 dBFS of 0.8 V, 3 corners without mismatch and with 5 mismatch samples each | 59.06 | 59.59 | 59.74 | dB | CI, model |
-| SNDR | as above without mismatch, -0.5 dBFS | 59.89 | 59.99 | 60.17 | dB | CI, model |
-| ENOB | from the SNDR at -1 dBFS | 9.52 | 9.61 | 9.63 | bit | CI, model |
-| DNL | codes 1 to 1022 from the weights, mismatch samples |  | 0.003 | 0.216 | LSB | CI, model |
-| INL | end points, code density of a slow sine with sampling error, mismatch samples |  | 0.134 | 0.337 | LSB | CI, model |
-| Reach | largest input that lands inside the codes, mismatch samples | 769.9 | 776.5 | 777.2 | mV | CI, model |
-| Gain error | fitted gain against 1/1.5625 mV, codes larger | 3.36 | 3.95 | 4.74 | % | CI, extracted |
-| Converter offset | fitted line, no mismatch | -0.11 | -0.09 | 0.00 | LSB | CI, extracted |
-| Comparator offset | sigma, 30 samples at typical | | 3.06 | | mV | CI, extracted |
+| SNDR | 2.4997 MHz tone, -1 dBFS of 0.8 V, 3 corners without mismatch and with 5 mismatch samples each | 59.11 | 59.50 | 59.66 | dB | CI, model |
+| SNDR | as above without mismatch, -0.5 dBFS | 59.84 | 59.90 | 60.12 | dB | CI, model |
+| ENOB | from the SNDR at -1 dBFS | 9.53 | 9.59 | 9.62 | bit | CI, model |
+| DNL | codes 1 to 1022 from the weights, mismatch samples |  | 0.053 | 0.190 | LSB | CI, model |
+| INL | end points, code density of a slow sine with sampling error, mismatch samples |  | 0.193 | 0.313 | LSB | CI, model |
+| Reach | largest input that lands inside the codes, mismatch samples | 774.5 | 780.7 | 782.0 | mV | CI, model |
+| Gain error | fitted gain against 1/1.5625 mV, codes larger | 2.52 | 3.16 | 3.92 | % | CI, extracted |
+| Converter offset | fitted line, no mismatch | -0.06 | 0.05 | 0.05 | LSB | CI, extracted |
+| Comparator offset | sigma, 30 samples at typical | | 2.53 | | mV | CI, extracted |
 | Comparator offset | sigma, 200 samples at typical, before the wiring was balanced | | 3.26 | | mV | offset-200, extracted |
-| Comparator input noise | estimate from .noise | 0.259 | 0.278 | 0.305 | mV rms | CI, extracted |
-| Decision delay | 1 mV beyond the trip point, worse polarity | 0.597 | 0.790 | 1.372 | ns | CI, extracted |
-| Decision error rate | share of a million decisions, noise included | 0.013 | 0.015 | 0.016 |  | CI, model |
+| Comparator input noise | estimate from .noise | 0.259 | 0.278 | 0.304 | mV rms | CI, extracted |
+| Decision delay | 1 mV beyond the trip point, worse polarity | 0.598 | 0.790 | 1.373 | ns | CI, extracted |
+| Decision error rate | share of a million decisions, noise included | 0.013 | 0.014 | 0.016 |  | CI, model |
 | Code error rate | share of 100 000 conversions more than one code from the noise-free code |  | 0 | 0 |  | CI, model |
-| Metastability rate | upper bound, decisions unresolved at the falling edge, mismatch samples | | 9e-62 | 1e-19 | | CI, model |
-| Sampling distortion | THD of held samples, 2.34 MHz, -1 dBFS | -75.4 | -74.2 | -74.2 | dB | CI, extracted comparator, schematic switch and array |
+| Metastability rate | upper bound, decisions unresolved at the falling edge, mismatch samples | | 2e-61 | 5e-18 | | CI, model |
+| Sampling distortion | THD of held samples, 2.34 MHz, -1 dBFS | -75.3 | -75.2 | -74.7 | dB | CI, extracted |
 | Wrong codes | 15 levels of convert and 3 of power, 3 corners |  | 0 | 0 | codes | CI, extracted |
-| Supply current, converting | whole IP: vdd and kirs_sar's vddd, mean over three conversions, reference excluded | 89.2 | 115.2 | 155.0 | uA | CI power, extracted core, routed logic |
-| of which analog core | vdd | 41.2 | 60.7 | 89.0 | uA | CI power |
-| of which logic | vddd through kirs_logic_supply | 47.9 | 54.5 | 66.0 | uA | CI power, routed logic |
-| Reference current | vref, mean over the fifteen conversions of convert | 7.49 | 8.20 | 8.92 | uA | CI convert, extracted |
-| Supply current, power-down | whole IP, clock stopped, last 100 ns of 400 ns | 0.003 | 0.017 | 0.599 | uA | CI power, extracted core, routed logic |
+| Supply current, converting | whole IP: vdd and kirs_sar's vddd, mean over three conversions, reference excluded | 90.4 | 115.8 | 156.1 | uA | CI power, extracted, routed logic |
+| of which analog core | vdd | 41.9 | 61.0 | 89.6 | uA | CI power |
+| of which logic | vddd through kirs_logic_supply | 48.5 | 54.8 | 66.4 | uA | CI power, routed logic |
+| Reference current | vref, mean over the fifteen conversions of convert | 14.6 | 15.3 | 16.0 | uA | CI convert, extracted |
+| Supply current, power-down | whole IP, clock stopped, last 100 ns of 400 ns | 0.003 | 0.017 | 0.598 | uA | CI power, extracted, routed logic |
 | of which logic side | header, release and clamps on vddd | 0.0005 | 0.004 | 0.143 | uA | CI power |
-| Bias settling | to 1 % after pd falls, or after a 10 us supply ramp | 84.0 | 94.3 | 111.0 | ns | CI, schematic bias |
+| Bias settling | to 1 % after pd falls, or after a 10 us supply ramp | 92.6 | 103.5 | 121.3 | ns | CI, extracted |
 | Wake-up hold | falling edges of clk from pd falling to ready | 64 | 64 | 64 | edges | CI power, routed logic (1.07 us at 60 MHz) |
 | Logic release | pd falling to kirs_sar's pd falling, behind the header | 4.7 | 6.0 | 10.0 | ns | CI power, routed logic, schematic supply switch |
 | Logic supply droop | lowest point of vddl below vddd while converting | 25.1 | 32.4 | 41.9 | mV | CI power, routed logic |
-| DAC line delay | falling clk to the latest DAC line or comp_en at mid-supply, on vddl | 0.591 | 0.850 | 1.372 | ns | CI power, routed logic |
+| DAC line delay | falling clk to the latest DAC line or comp_en at mid-supply, on vddl | 0.591 | 0.851 | 1.371 | ns | CI power, routed logic |
 | Logic setup and hold slack | slow library, 5 % derate | | 0.128 | | ns | flow |
 | Logic setup and hold slack | fast library, 5 % derate | | 0.122 | | ns | flow |
 | Logic clock-to-output | falling clk to the latest ctl line, slow library with derate | | 1.37 | | ns | flow |
@@ -159,9 +159,9 @@ logic, three conversions at 5 MS/s), the reference current of convert (fifteen c
 
 | Corner | Supply power, whole IP (uW) | of which logic (uW) | vref power (uW) | Total (uW) | SNDR (dB) | Walden (fJ/step) | Schreier (dB) |
 |---|---|---|---|---|---|---|---|
-| typical | 138.3 | 65.5 | 6.6 | 144.8 | 59.59 | 37.2 | 162.0 |
-| slow_cold | 96.3 | 51.8 | 7.1 | 103.5 | 59.70 | 26.2 | 163.5 |
-| fast_hot | 204.6 | 87.1 | 6.0 | 210.6 | 59.37 | 55.4 | 160.1 |
+| typical | 139.0 | 65.8 | 12.3 | 151.3 | 59.50 | 39.2 | 161.7 |
+| slow_cold | 97.6 | 52.4 | 12.8 | 110.4 | 59.66 | 28.1 | 163.2 |
+| fast_hot | 206.0 | 87.7 | 11.7 | 217.7 | 59.26 | 58.0 | 159.9 |
 
 kirs_sar's current is counted at transistor level, with its 15 clock gates, so the figures of merit include the
 logic. Before the registers that hold were gated, the routed logic drew 130.7 uA at typical, more than twice the
@@ -189,8 +189,21 @@ group in its own guard ring:
 
 ![kirs_comparator layout](kirs_comparator.png)
 
-The curves are made by `make records` (model/records.py) from the model runs of the run named above, and the layout
-plot by `make layout-png`. doc/model_records.md holds the same sweeps as tables.
+One side of the capacitor array (93 um by 125 um), the 32 x 32 grid under its TopMetal1 sheet inside the dummy ring,
+and the bottom-plate drivers below it:
+
+![kirs_cdac layout](kirs_cdac.png)
+
+The sampling switch (48 um by 28 um), with its boot capacitor on the left and the cancellation capacitor on the right:
+
+![kirs_tgate layout](kirs_tgate.png)
+
+The bias (34 um by 66 um), with the resistor between its dummies on the left:
+
+![kirs_bias layout](kirs_bias.png)
+
+The curves are made by `make records` (model/records.py) from the model runs of the CI run on 146b382, before the
+array, switch and bias were drawn, and the layout plots by `make layout-png`. doc/model_records.md holds the same sweeps as tables.
 
 ## Integration notes
 

@@ -265,6 +265,14 @@ each judged by its own configuration. The figures here come from their extractio
   differential part. A moving input, as any sine near Nyquist, would otherwise have put the same error on every
   conversion.
 
+- **The middle columns' joins load the reference.** Bits 1 to 5 and the two dummies share the two middle columns,
+  so six Metal4 tracks of 0.2 um at minimum space run the whole height of the grid under each. Each small half's
+  plate couples 14 to 16 fF to its neighbours there, and the bottom plates of one array couple 779 fF to each other
+  in all, against 243 fF of fringe to the top plate. The drivers hold every plate, so the weights stay binary
+  (0.03 LSB) and the codes right, but every switching event charges that coupling from vref: the reference current
+  of convert rose from 8.2 to 15.3 uA at typical (CI). Spreading the middle tracks, or joining the low bits on
+  Metal3 along rows, would bring it back down.
+
 ## Converter model
 
 - **The weights deck spent most of its time in operating points.** The first cut of model/decks/weights.sp took 80 s
