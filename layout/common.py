@@ -104,6 +104,24 @@ class Sheet:
             self.box("nwell", x0 - RING - 0.4, y0 - RING - 0.4, x1 + RING + 0.4, y1 + RING + 0.4)
         return bars
 
+    def tap_ring_tracked(self, x0, y0, x1, y1, tap, net, track):
+        """A tap ring with a Via1 at each corner and a Metal2 track of net along its bottom and top bars, drawn by
+        the script's own track(net, y, x0, x1)."""
+        self.tap_ring(x0, y0, x1, y1, tap)
+        for bar_y in (y0 - RING / 2, y1 + RING / 2):
+            for bar_x in (x0 - RING / 2, x1 + RING / 2):
+                self.via1(bar_x, bar_y)
+            track(net, bar_y, x0 - RING / 2 - 0.3, x1 + RING / 2 + 0.3)
+
+    def strap_to_ring(self, bars, centre, x0, x1):
+        """Metal1 straps from dummy bars (left, right, y) out to the nearer side of a ring whose inside runs from x0
+        to x1, so a dummy's gate and strips sit on the ring's net."""
+        for left, right, bar_y in bars:
+            if left < centre:
+                self.box("m1", x0 - 0.1, bar_y - 0.13, right, bar_y + 0.13)
+            else:
+                self.box("m1", left, bar_y - 0.13, x1 + 0.1, bar_y + 0.13)
+
     def write(self, default):
         output = sys.argv[1] if len(sys.argv) > 1 else default
         os.makedirs(os.path.dirname(output) or ".", exist_ok=True)

@@ -114,22 +114,13 @@ class Group:
             y = base + height + 0.85 + TRACK * (len(above) - 1) + 0.35
         x0, x1, y0, y1 = left - MARGIN, right + MARGIN, bottom - MARGIN, y + MARGIN
         tap_ring(x0, y0, x1, y1, "p" if self.kind == "nmos" else "n", net)
-        for bar_left, bar_right, bar_y in self.bars:
-            if bar_left < self.x:
-                box("m1", x0 - 0.1, bar_y - 0.13, bar_right, bar_y + 0.13)
-            else:
-                box("m1", bar_left, bar_y - 0.13, x1 + 0.1, bar_y + 0.13)
+        sheet.strap_to_ring(self.bars, self.x, x0, x1)
         self.outline = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
         return y1 + RING
 
 
 def tap_ring(x0, y0, x1, y1, tap, net):
-    """Ring bars outside the box (x0, y0, x1, y1), with a Metal2 track along the bottom and top bars."""
-    sheet.tap_ring(x0, y0, x1, y1, tap)
-    for bar_y in (y0 - RING / 2, y1 + RING / 2):
-        for bx in (x0 - RING / 2, x1 + RING / 2):
-            via1(bx, bar_y)
-        track(net, bar_y, x0 - RING / 2 - 0.3, x1 + RING / 2 + 0.3)
+    sheet.tap_ring_tracked(x0, y0, x1, y1, tap, net, track)
 
 
 # Resistor

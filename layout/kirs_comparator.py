@@ -257,22 +257,13 @@ class Group:
         x0, x1 = self.left - margin, self.right + margin
         y0, y1 = self.bottom - margin, self.top + margin
         tap_ring(x0, y0, x1, y1, "p" if self.kind == "nmos" else "n", net)
-        for left, right, bar_y in self.dummy_bars:
-            if left < self.x:
-                box("m1", x0 - 0.1, bar_y - 0.13, right, bar_y + 0.13)
-            else:
-                box("m1", left, bar_y - 0.13, x1 + 0.1, bar_y + 0.13)
+        sheet.strap_to_ring(self.dummy_bars, self.x, x0, x1)
         self.outline = (x0 - RING, y0 - RING, x1 + RING, y1 + RING)
         return y1 + RING
 
 
 def tap_ring(x0, y0, x1, y1, tap, net):
-    """Ring bars outside the box (x0, y0, x1, y1), with a Metal2 track along the bottom and top bars."""
-    sheet.tap_ring(x0, y0, x1, y1, tap)
-    for bar_y in (y0 - RING / 2, y1 + RING / 2):
-        for bx in (x0 - RING / 2, x1 + RING / 2):
-            via1(bx, bar_y)
-        track(net, bar_y, x0 - RING / 2 - 0.3, x1 + RING / 2 + 0.3)
+    sheet.tap_ring_tracked(x0, y0, x1, y1, tap, net, track)
 
 
 # Load resistors
