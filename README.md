@@ -314,7 +314,7 @@ thread, in the CI run named under Results, where eleven runs shared eight cores.
 | startup | kirs_bias with the comparator as load and its clock held low. Release from power-down with the supply up, and a 10 us supply ramp with pd low | settle_ns, bias_current_ua, ramp_current_ratio, pd_current_ua | 15 |
 | rules (drawn core) | layout/rules.py on the GDS of kirs_comparator | lu_b_violations, wide_metal_violations, lu_b_nplus_areas | seconds |
 | weights (kirs_cdac.toml) | one extracted array with its drivers, vref driven at 1 MHz, one half's line low at a time, then the top plate driven | binary_departure_lsb, undriven_ff, unit_ff, total_ff, reference_ff, weight_* | seconds |
-| ron (kirs_tgate.toml) | nine extracted switches at 0.25 to 1.05 V, each with its top plate held 10 mV above its input, through two conversion periods | ron_max_ohm, ron_min_ohm, ron_max_level_v, stress_vds_max_v, stress_vgs_max_v, stress_bulk_max_v | seconds |
+| ron (kirs_tgate.toml) | nine extracted switches at 0.25 to 1.05 V, each with its top plate held 10 mV above its input, through two conversion periods | ron_max_ohm, ron_min_ohm, ron_max_level_v (device stress is judged by the sampler bench) | seconds |
 | logic | kirs_sar in Icarus beside its reference model, with holds of 8 and 64 cycles. Random decisions, then an ideal comparator on the DAC lines (end codes, alternating codes, random codes), then pd in both phases of every cycle with the clock running and with it stopped at once, pd again during the hold, pd pulses between two edges, rst_n in every cycle and rst_n during power-down | failures, conversions | seconds |
 | logic_reset | kirs_sar in Icarus from rst_n low at time 0, with pd low or high, comp 0, 1 or unknown, and the clock running or stopped at either level. Release, conversions, power-down with the clock running and then stopped, and power-down with the clock stopped at once | unknown_outputs | seconds |
 | model | model/kirs_model.py and its four block runs (see Converter model) | sndr_db, sndr_half_dbfs_db, reach_mv, dnl_lsb, inl_lsb, inl_weights_lsb, decision_error_rate, code_error_rate, metastability_rate, tau_steepest_ps, delay_agreement_pct | about 11 |
