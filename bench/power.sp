@@ -79,9 +79,10 @@ xload_d0 load_d0 data0 vddd vssd sg13g2_buf_1
 xload_valid load_valid valid vddd vssd sg13g2_buf_1
 xload_ready load_ready ready vddd vssd sg13g2_buf_1
 
-* From a power-up. About 3300 MOS are evaluated at every time point. ngspice's own truncation tolerance
-* is kept, because with it raised to 15 or 25 the run stopped with "Timestep too small" on vdda at the
-* release of pd at one corner or another.
+* From a power-up. About 3300 MOS are evaluated at every time point. The run keeps ngspice's own
+* truncation tolerance through the supply ramp and the release, because with it raised to 15 or 25
+* it stopped there with "Timestep too small" on vdda at one corner or another. From 60 ns on it runs
+* with 25, which took 1.6 times less CPU over the next 340 ns at typical.
 .tran 1n {tstop} uic
 
 .control
@@ -102,7 +103,11 @@ save v(vdiff) v(vsub) v(supply_a) v(supply_d) v(vddd) v(vddl) v(pd_logic) i(vsa)
 + v(xadc.na3_buf) v(xadc.na2_buf) v(xadc.na1_buf)
 + v(xadc.nb9_buf) v(xadc.nb8_buf) v(xadc.nb7_buf) v(xadc.nb6_buf) v(xadc.nb5_buf) v(xadc.nb4_buf)
 + v(xadc.nb3_buf) v(xadc.nb2_buf) v(xadc.nb1_buf)
+stop when time > 60n
 run
+delete all
+option trtol=25
+resume
 
 * A transient that stops early prints nothing, so the run fails.
 let t_end = time[length(time) - 1]

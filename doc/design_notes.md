@@ -503,6 +503,14 @@ cut short, on the extracted comparator core with the other analog blocks as sche
   at trtol 25, and with two sizes of the soft turn-on above at one corner or the other, so the stop follows the time
   steps taken rather than one circuit event. The power deck now keeps ngspice's own trtol of 7, which passed every
   cut that was tried (and the 4.06 ns case of the earlier deck), at about 30 % more CPU time than trtol 25.
+- **trtol 7 through the release, 25 after it.** Two copies of the power deck at typical, cut to 400 ns, ran the
+  same circuit from the same power-up: one with trtol 7 throughout, and one stopped at 60 ns (after the ramp, the
+  release at 20 ns and the logic's release a few ns later), set to trtol 25 and resumed. The first 60 ns took about
+  250 s of CPU in both. The next 340 ns took 1028 s with trtol 7 and 637 s with 25 (1.6 times less), and neither run
+  stopped. Over 100 to 400 ns (the hold) the analog supply current agreed to four digits (39.633 uA) and the logic's
+  read 36.06 against 36.54 uA (1.3 % less with 25, as in the whole-run comparison above), and the top plates agreed
+  within 2 uV at 390 ns. The power deck now runs this way, which takes its three runs from 85 to 103 minutes each
+  in the whole CI run on 0387e34 to about two thirds of that.
 - **The logic's pd fell before its clear had settled.** With the larger switch, the release run at slow_cold
   (trtol 25) gave right codes and the 64 edges, but 30 mid-supply crossings at the arrays' drivers 0.3 to 0.8 ns
   after the logic's pd fell (27.06 ns, vddl at 0.87 V). A copy cut to 40 ns with the logic's nodes saved showed
