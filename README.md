@@ -130,6 +130,18 @@ fft`), which found that the transistors convert with 1.0 % more gain than the mo
 model's sweeps and linearity in doc/model_records.md and the datasheet's curves come from `make records` on the model
 runs of the CI run on 146b382, with the schematic array, switch and bias.
 
+The power testbench now keeps ngspice's own truncation tolerance only through the supply ramp and the release and
+runs with trtol 25 from 60 ns on (doc/design_notes.md). One whole `.ci/run` on a clean clone of main at commit
+43f7d62, with shared/ beside it and an empty HOME, on 2026-12-27, ran with other simulations of this project beside
+it on the same 8 cores, about half of the machine in its first 30 minutes. It took 7355 s and 820 core-minutes and
+exited 1. Its three power runs took 69 (fast_hot), 76 (typical) and 77 (slow_cold) minutes of wall time, against 85
+to 103 before, and met every row: codes 509, 879 and 514 at typical, active current 115.1 uA (logic 54.1 uA, 1.3 %
+less than with trtol 7 throughout), power-down current 0.597 uA at fast_hot, ctl_delay 0.860, 1.389 and 0.598 ns,
+wake_edges 64 and release_glitches 0 at every corner. On the loaded machine convert at typical and the start-up run
+at typical of kirs_bias.toml ran past signoff's 60- and 30-minute time-outs, so their rows had no value in that run.
+Every other row of kirs.toml and kirs_bias.toml was met, the other five configurations ended SIGNOFF PASS, and 332
+tests passed. The figures of this section are from the run on 0387e34.
+
 Before the whole CI, one convert run and one power run at typical were timed on the four extractions with
 `signoff sim`, beside five to eight other simulations: convert took 25 minutes, power 75 minutes (the power run
 before the switch gained its cancellation capacitor). The whole CI run took 105 minutes on 8 cores and 768

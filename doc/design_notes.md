@@ -509,8 +509,8 @@ cut short, on the extracted comparator core with the other analog blocks as sche
   250 s of CPU in both. The next 340 ns took 1028 s with trtol 7 and 637 s with 25 (1.6 times less), and neither run
   stopped. Over 100 to 400 ns (the hold) the analog supply current agreed to four digits (39.633 uA) and the logic's
   read 36.06 against 36.54 uA (1.3 % less with 25, as in the whole-run comparison above), and the top plates agreed
-  within 2 uV at 390 ns. The power deck now runs this way, which takes its three runs from 85 to 103 minutes each
-  in the whole CI run on 0387e34 to about two thirds of that.
+  within 2 uV at 390 ns. The power deck now runs this way. In the whole CI run on 43f7d62 its three runs took 69 to 77
+  minutes of wall time, against 85 to 103 in the run on 0387e34, with every power row met.
 - **The logic's pd fell before its clear had settled.** With the larger switch, the release run at slow_cold
   (trtol 25) gave right codes and the 64 edges, but 30 mid-supply crossings at the arrays' drivers 0.3 to 0.8 ns
   after the logic's pd fell (27.06 ns, vddl at 0.87 V). A copy cut to 40 ns with the logic's nodes saved showed
