@@ -242,7 +242,8 @@ Plans for the drawn core and the model
      - ctl_* can't be held to 0.6 ns after the falling edge at the slow library, because the clock inverter, the tree,
        the flop and the port buffer take about 1 ns with the derate.
      - serious
-     - The flow holds ctl_* to 1.5 ns after the falling edge, which the DAC settling allows. The convert testbench's
+     - The flow holds ctl_* to 1.5 ns after the falling edge, which the DAC settling allows at typical and fast_hot.
+       At slow_cold the b halves of bits 3 and 4 are still settling at the next decision. The convert testbench's
        bridge delay is the flow's slow clock-to-output, 1.37 ns since the clock gating.
      - flow ``slack_slow_ns`` (row logic_slack_slow), convert at slow_cold
    * - P8

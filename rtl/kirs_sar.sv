@@ -3,7 +3,7 @@
 
 // Conversion control of the KIRS SAR converter, 12 bit-clock cycles a conversion. We track the
 // inputs in cycles 0 and 1, then read comp on the falling edges of cycles 2 to 11 and move one DAC
-// bit per decision, MSB first. State changes on falling edges, so the DAC settles in the low phase
+// bit per decision, MSB first. State changes on falling edges, so the DAC has the low phase to settle
 // and clk AND comp_en has no glitch. Power-down clears everything at once, the word included, and
 // after its release or a reset, conversions wait HOLD_CYCLES cycles for the bias to settle.
 // Registers that hold are clock-gated: the synchroniser and the hold count once ready, the word

@@ -243,7 +243,8 @@ comparator core, array, switch and bias):
 The converter then adds the sampling error and kT/C noise to each sample, and makes ten decisions, each with the
 comparator's offset and Gaussian noise. A one subtracts the measured weights of half a on the P side and half b on the
 N side, and a zero adds the other two. A decision whose time t(V) runs past the falling edge leaves comp as it was.
-The figures are:
+The weights are settled shares, so the model leaves out the DAC's settling, which at slow_cold is not complete
+for the b halves of bits 3 and 4 at the next decision (datasheet, Timing). The figures are:
 
 | Figure | Definition |
 |---|---|

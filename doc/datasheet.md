@@ -54,7 +54,7 @@ data     ==========================================X new ==
 |---|---|
 | Tracking, sample high | rising edge of cycle 0 to falling edge of cycle 1, 25 ns |
 | Decision j (1 to 10) | comparator clocked on the rising edge of cycle j + 1, read on its falling edge |
-| DAC bit 10 - j moves | from the falling edge after decision j, within 1.5 ns (flow constraint, 1.372 ns at slow_cold on transistors), then settles |
+| DAC bit 10 - j moves | from the falling edge after decision j, within 1.5 ns (flow constraint, 1.372 ns at slow_cold on transistors), then settles before the next decision at typical and fast_hot. At slow_cold the b halves of bits 3 and 4, which narrow PMOS pull up to vref, are still settling when the next decision is taken |
 | data, valid | falling edge of cycle 11, valid high for one cycle |
 | Latency | 11.5 clock cycles from the end of tracking to valid |
 
@@ -117,7 +117,7 @@ the row says so, the mismatch samples. Typ is typical without mismatch.
 | SNDR | 2.4997 MHz tone, -1 dBFS of 0.8 V, 3 corners without mismatch and with 5 mismatch samples each | 59.11 | 59.50 | 59.66 | dB | CI, model |
 | SNDR | as above without mismatch, -0.5 dBFS | 59.84 | 59.90 | 60.12 | dB | CI, model |
 | ENOB | from the SNDR at -1 dBFS | 9.53 | 9.59 | 9.62 | bit | CI, model |
-| DNL | codes 1 to 1022 from the weights, mismatch samples |  | 0.053 | 0.190 | LSB | CI, model |
+| DNL | codes 1 to 1022 from the settled weights, mismatch samples |  | 0.053 | 0.190 | LSB | CI, model |
 | INL | end points, code density of a slow sine with sampling error, mismatch samples |  | 0.193 | 0.313 | LSB | CI, model |
 | Reach | largest input that lands inside the codes, mismatch samples | 774.5 | 780.7 | 782.0 | mV | CI, model |
 | Gain error | fitted gain against 1/1.5625 mV, codes larger | 2.52 | 3.16 | 3.92 | % | CI, extracted |
@@ -145,6 +145,10 @@ the row says so, the mismatch samples. Typ is typical without mismatch.
 | Logic setup and hold slack | slow library, 5 % derate | | 0.128 | | ns | flow |
 | Logic setup and hold slack | fast library, 5 % derate | | 0.122 | | ns | flow |
 | Logic clock-to-output | falling clk to the latest ctl line, slow library with derate | | 1.37 | | ns | flow |
+
+The SNDR, ENOB, DNL and INL rows and the figures of merit come from the model, which takes every DAC step as settled
+at the next decision. At slow_cold that fails for the b halves of bits 3 and 4, so there the converter's DNL and INL
+on transistors are worse than these rows and its SNDR is below the model's.
 
 The offset of the converter follows the comparator's trip point, so with mismatch it is a few LSB. The comparator's
 metastability rate is an upper bound, computed from the density of its input near zero and the steepest slope of the
