@@ -336,8 +336,8 @@ B1 and B5 belong to the offset trim, which is not built yet, and stay open in si
    * - B3
      - A gate copy of the logic inside convert would multiply its transistors by about 7 and its run time with them.
      - serious
-     - The gate-level logic has its own short power testbench, and convert keeps the RTL in d_cosim. xtrtol=7 and a
-       1 ns print step are kept in convert after a comparison at three corners.
+     - The gate-level logic has its own short power testbench, and convert keeps the RTL in d_cosim. xtrtol=25 and a
+       1 ns print step are kept in convert after comparisons at three corners.
      - convert at three corners with both settings (doc/design_notes.md), whole CI time in the README
    * - B4
      - TopMetal1 straps can't be split on the unit pitch, and Metal5 joins under one sheet would grow the low bits'

@@ -430,6 +430,6 @@ Other targets:
 | `make signoff` | every configuration, one after another |
 
 The whole sign-off, as CI runs it, is `.ci/run`, which also installs what it uses and runs the configurations side
-by side: signoff/kirs.toml on every core, and signoff/kirs_comparator.toml, kirs_crossings.toml and kirs_power.toml
-(the power testbench at slow_cold, which would otherwise start last) on one core each. It ends by printing its wall
+by side: signoff/kirs.toml with a job for every core and half as many again, and each other configuration, among
+them kirs_power.toml (the power testbench at slow_cold, which would otherwise start last), with one job. It ends by printing its wall
 time and the user time of everything it ran, in core-minutes. The datasheet is doc/datasheet.md.

@@ -532,3 +532,40 @@ cut short, on the extracted comparator core with the other analog blocks as sche
   while its supply rose, and nothing in the circuit makes that so. On such a copy the release_glitches row of the
   power testbench and the supply_release row of the logic_supply bench fail, and the power testbench's codes do
   not.
+
+## CI run time
+
+- **Where the whole run's time goes.** One whole `.ci/run` on a clean clone of acd6802 (shared/ beside it, empty
+  HOME, 8 cores, up to four copies of power, convert and startup runs beside it in its first 40 minutes) took
+  4184 s and 482.4 core-minutes and exited 0. The CI run of the same commit on another 8-core host took 6361 s and
+  804.8 core-minutes and failed in signoff/kirs.toml's spec check; the part of its output on record does not name
+  the row. The CPU time of each process, read from /proc every 10 s: power 41 to 47 minutes a corner, convert 19
+  to 20, the sampler 12 to 13, startup 8 to 10 (three runs in kirs.toml and three in kirs_bias.toml), 18 model runs
+  of 4 to 6.6 (86 in all), 18 immunity runs (50 in all) and 30 offset samples of 0.6. Against their time-outs on
+  that host, convert took 35 of 60 minutes of wall time, the longest model run 11.8 of 20 and kirs_bias.toml's
+  start-up run at slow_cold 17.8 of 30, which a host 1.7 times slower (805 against 482 core-minutes) brings to 58,
+  20 and 30. signoff's time-outs are wall-clock, so kirs.toml and kirs_bias.toml now set patience = 2.
+- **The sampler ended the run with most cores idle.** signoff starts a configuration's runs in the order of its
+  rows, the locked rows first, so the sampler's three runs started 54 minutes in, after the model runs, and were
+  the last 14 minutes of the run beside two or three other runs. .ci/run now gives kirs.toml half as many jobs
+  again as there are cores, so its later rows start earlier; the power runs keep their raised priority.
+- **reltol 1e-3 after the release stops the power run.** Copies of the power run folders at the three corners with
+  `option reltol=1e-3` set beside trtol 25 at 60 ns stopped with "Timestep too small ... trouble with node vdda" at
+  168 ns (slow_cold) and 484 ns (typical). Not kept.
+- **xtrtol 25 in convert.** Copies of the CI run's convert folders with xtrtol 25 in place of 7 gave the same 45
+  codes, gain_error_pct, offset_lsb and first_code_error_lsb at the three corners, the active current within
+  0.16 % and the reference current within 0.8 %, in 655 to 840 s of CPU against 1116 to 1218 s in the CI run (not
+  side by side). The analog core's power-down current, which convert prints and no row judges, moved from 117.5 to
+  142.8 nA at typical, from 105.6 to 64.6 nA at slow_cold and from 579.6 to 583.6 nA at fast_hot, so the 10 nA that
+  the earlier comparison allowed on such currents is not met at typical and slow_cold, where no power-down row sits.
+  The power-down row takes its figure from the power testbench. kirs.toml now sets xtrtol 25.
+- **trtol cannot change in the middle of a d_cosim run.** A convert copy that stopped at 1500 ns, set
+  `option trtol=25` and resumed printed "Override trtol to 7 for xspice 'A' devices" a second time, and its data
+  ended before the first sample at 2475 ns, so every code measure failed.
+- **trtol 25 in startup.** Copies at the three corners gave settle_ns 103.452, 121.452 and 92.619 ns (103.452,
+  121.286 and 92.619 with 7), the bias current and the ramp ratio within 0.01 %, and a power-down current (no row)
+  of 3.98, 0.17 and 164.0 nA (4.09, 0.10 and 164.2), in 247 to 352 s of CPU against 486 to 516 s in the CI run (not
+  side by side). bench/startup.sp now sets trtol 25. The six crossings of doc/crossings.md were run before it.
+- **trtol 25 in the sampler weakens a stress check.** Copies at the three corners read thd_db -76.66, -75.29 and
+  -76.03 dB against -75.17, -74.70 and -75.31, and switch_vds_max_v at slow_cold 1.310 V against 1.368 V: a peak
+  read off the waveform drops with longer steps. Not kept.
