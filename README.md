@@ -142,17 +142,24 @@ at typical of kirs_bias.toml ran past signoff's 60- and 30-minute time-outs, so 
 Every other row of kirs.toml and kirs_bias.toml was met, the other five configurations ended SIGNOFF PASS, and 332
 tests passed. The figures of this section are from the run on 0387e34.
 
-Before the whole CI, one convert run and one power run at typical were timed on the four extractions with
-`signoff sim`, beside five to eight other simulations: convert took 25 minutes, power 75 minutes (the power run
-before the switch gained its cancellation capacitor). The whole CI run took 105 minutes on 8 cores and 768
-core-minutes of user time, which is far more than a machine of 2 cores can finish in 120 minutes and far more than
-the 30 minutes aimed at on 8 cores (signoff/pending). The three power runs set its length, at 85 to 103 minutes of
-wall time each beside the other benches. Each evaluates about 3300 PSP transistors at every Newton iteration with
-ngspice's own truncation tolerance, which the release from power-down needs (doc/design_notes.md). Convert took
-about 23 minutes of CPU a corner (41 minutes of wall time) with xtrtol=7 and a 1 ns print step, kept after a comparison at the three corners
-(doc/design_notes.md). Of the configurations of the drawn leaves, kirs_cdac.toml and kirs_tgate.toml finished
-within 3 minutes, and kirs_bias.toml, whose start-up runs and DRC of the bias and the comparator core run one at a
-time on its one core, within 72 minutes, beside the power runs.
+Run time. One whole `.ci/run` on a clean clone of acd6802, with shared/ beside it and an empty HOME, on 2026-12-28,
+took 4184 s and 482.4 core-minutes on 8 cores (up to four other simulations of this project beside it in its first
+40 minutes) and exited 0; the CI run of the same commit on another 8-core host took 6361 s and 804.8 core-minutes and
+failed in kirs.toml's spec check, on a row that the part of its output on record does not name. signoff's time-outs
+are wall-clock, and on the first host convert, the longest model run and kirs_bias.toml's start-up run at slow_cold
+took 35 of their 60, 11.8 of 20 and 17.8 of 30 minutes, which a host 1.7 times slower brings to their limits. So
+kirs.toml and kirs_bias.toml now set patience = 2, which doubles every time-out, convert runs with xtrtol 25 and
+startup with trtol 25, and .ci/run gives kirs.toml half as many jobs again as there are cores, so that the rows at
+the end of kirs.toml (the sampler, the mismatch runs of immunity) start earlier (doc/design_notes.md, CI run time).
+The whole CI on 0a72072 then took 3262 s and 398.5 core-minutes on the same 8 cores with nothing else running, and
+exited 0: all seven configurations SIGNOFF PASS, 332 tests passed. CPU time a run, read from /proc every 10 s: power
+35 to 38 minutes, convert 12 to 13, the sampler 11 to 12, startup 5 to 6, the model's 18 runs 83 in all and the 18
+immunity runs 48 in all. Against the run on acd6802 only the start-up rows moved: bias_startup at slow_cold 121.45
+against 121.29 ns, and bias_floor by 0.01 %; every other value of the seven configurations' tables (spec/values.csv)
+was the same. Of the figures that no row judges, convert's analog currents read 61.0, 41.7 and 89.4 uA
+converting, 15.2, 15.9 and 14.5 uA of reference and 0.584 uA in power-down at fast_hot. That is still more than the
+30 minutes aimed at on 8 cores and far more than the about 200 core-minutes that a machine of 2 cores can finish in
+120 minutes (signoff/pending).
 
 ## Drawn comparator core
 

@@ -548,7 +548,9 @@ cut short, on the extracted comparator core with the other analog blocks as sche
 - **The sampler ended the run with most cores idle.** signoff starts a configuration's runs in the order of its
   rows, the locked rows first, so the sampler's three runs started 54 minutes in, after the model runs, and were
   the last 14 minutes of the run beside two or three other runs. .ci/run now gives kirs.toml half as many jobs
-  again as there are cores, so its later rows start earlier; the power runs keep their raised priority.
+  again as there are cores, so its later rows start earlier; the power runs keep their raised priority. In the
+  whole CI run on 0a72072 (3262 s, 398.5 core-minutes, nothing else running) the sampler's runs started 34 to 37
+  minutes in and were still the last ones, ending 52 to 54 minutes in.
 - **reltol 1e-3 after the release stops the power run.** Copies of the power run folders at the three corners with
   `option reltol=1e-3` set beside trtol 25 at 60 ns stopped with "Timestep too small ... trouble with node vdda" at
   168 ns (slow_cold) and 484 ns (typical). Not kept.
