@@ -18,7 +18,7 @@ rclk clk_source bclk 50
 vpd pd_source 0 pwl(0 {pd_start} {pd_release} {pd_start} {pd_release+100p} 0)
 rpd pd_source pd 50
 
-* The bias settles over hundreds of ns while the aggressor's edges set the time steps. trtol 25 against
+* The bias settles in about 100 ns, and the aggressor's edges set the time steps. trtol 25 against
 * ngspice's 7 gave the same settle_ns within 0.2 ns and currents within 0.01 % at the three corners, in
 * two thirds of the CPU time (doc/design_notes.md).
 .options trtol=25
