@@ -156,10 +156,12 @@ exited 0: all seven configurations SIGNOFF PASS, 332 tests passed. CPU time a ru
 35 to 38 minutes, convert 12 to 13, the sampler 11 to 12, startup 5 to 6, the model's 18 runs 83 in all and the 18
 immunity runs 48 in all. Against the run on acd6802 only the start-up rows moved: bias_startup at slow_cold 121.45
 against 121.29 ns, and bias_floor by 0.01 %; every other value of the seven configurations' tables (spec/values.csv)
-was the same. Of the figures that no row judges, convert's analog currents read 61.0, 41.7 and 89.4 uA
-converting, 15.2, 15.9 and 14.5 uA of reference and 0.584 uA in power-down at fast_hot. That is still more than the
-30 minutes aimed at on 8 cores and far more than the about 200 core-minutes that a machine of 2 cores can finish in
-120 minutes (signoff/pending).
+was the same. A second whole CI on 77e2992 (README, design notes and open items after 0a72072) took 3916 s and 481.6
+core-minutes on the same machine with nothing else running, exited 0 and gave every value of those tables again, so
+the same work varied by a fifth between two runs on one host. Of the figures that no row judges, convert's analog
+currents read 61.0, 41.7 and 89.4 uA converting, 15.2, 15.9 and 14.5 uA of reference and 0.584 uA in power-down at
+fast_hot. That is still more than the 30 minutes aimed at on 8 cores and far more than the about 200 core-minutes
+that a machine of 2 cores can finish in 120 minutes (signoff/pending).
 
 ## Drawn comparator core
 
